@@ -1,0 +1,55 @@
+PYTHON ?= python3
+CONFIG := signoff/lentriadc.toml
+LOGIC := build/logic
+CORNER ?= tt
+
+.PHONY: all logic levels test pytest rtl-test signoff sizing array benches clean
+
+all: levels
+
+logic: $(LOGIC)/sar_cosim.so
+
+# vlnggen names the library after the first .v file, so the SystemVerilog is copied under that suffix
+$(LOGIC)/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv
+	rm -rf $(LOGIC) && mkdir -p $(LOGIC)
+	cp rtl/sar_cosim.sv $(LOGIC)/sar_cosim.v
+	cp rtl/sar_logic.sv $(LOGIC)/sar_logic.v
+	cd $(LOGIC) && ngspice -b vlnggen -- --top-module sar_cosim sar_cosim.v sar_logic.v > vlnggen.log 2>&1
+	test -f $@
+
+array: spice/dac_unit_array.spice
+
+spice/dac_unit_array.spice: scripts/gen_dac_array.py
+	$(PYTHON) scripts/gen_dac_array.py > $@
+
+benches: benches/ripple.sp benches/power.sp
+
+benches/ripple.sp benches/power.sp: scripts/gen_benches.py lentriadc/harness.py
+	$(PYTHON) scripts/gen_benches.py
+
+levels: logic
+	signoff sim $(CONFIG) levels --corner $(CORNER)
+
+rtl-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_sar_logic.vvp tests/rtl/tb_sar_logic.sv rtl/sar_logic.sv
+	vvp -n build/rtl/tb_sar_logic.vvp | tee build/rtl/tb_sar_logic.log
+	grep -q '^failures = 0$$' build/rtl/tb_sar_logic.log
+	grep -q '^reset_unknowns = 0$$' build/rtl/tb_sar_logic.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+
+signoff: logic
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+test: logic pytest rtl-test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Analysis and bench scripts of the lentriadc converter."""

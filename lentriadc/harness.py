@@ -1,0 +1,130 @@
+"""The whole-converter testbench: sources, loads and the record it writes."""
+
+PERIOD = 1e-6
+TRACK = 250e-9
+BITS = 10
+THRESHOLD_SHARE = 0.5
+
+RECORDED = ["clks", "eoc", "compclk"] + [f"code{bit}" for bit in range(BITS)]
+
+PROBES = {
+    "compclk": "v(xadc.xcore.compclk)",
+    "clks": "v(clks)",
+    "eoc": "v(eoc)",
+}
+
+
+def probe(name):
+    return PROBES.get(name, f"v({name})")
+
+
+def input_sources(levels, edge=5e-9):
+    """PWL sources for vinp and vinn, one differential level per sample-clock period."""
+    positive, negative = ["0 {vcm}"], ["0 {vcm}"]
+    for number, level in enumerate(levels):
+        start = number * PERIOD + 1e-9
+        previous = levels[number - 1] if number else 0.0
+        for instant, value in ((start, previous), (start + edge, level)):
+            positive.append(f"{instant:.12g} {{vcm + {value / 2:.9g}}}")
+            negative.append(f"{instant:.12g} {{vcm - {value / 2:.9g}}}")
+    return (
+        "vinputp input_p 0 PWL(" + " ".join(positive) + ")\n"
+        "vinputn input_n 0 PWL(" + " ".join(negative) + ")\n"
+    )
+
+
+def square_ripple(stop, amplitude=0.03, frequency=8e6, edge=1e-9, phase_steps=8):
+    """PWL of a square ripple whose phase moves by 1/phase_steps of its period each conversion."""
+    half = 0.5 / frequency
+
+    def level(instant):
+        conversion = int(instant // PERIOD)
+        offset = (conversion % phase_steps) * 2 * half / phase_steps
+        return amplitude / 2 if ((instant - offset) // half) % 2 == 0 else -amplitude / 2
+
+    changes = set()
+    for conversion in range(int(round(stop / PERIOD)) + 1):
+        offset = (conversion % phase_steps) * 2 * half / phase_steps
+        start = conversion * PERIOD
+        changes.add(start)
+        boundary = start + offset
+        while boundary < start + PERIOD:
+            changes.add(boundary)
+            boundary += half
+    points = [(0.0, level(0.0))]
+    for instant in sorted(changes):
+        if instant <= 0 or instant >= stop:
+            continue
+        before, after = level(instant - edge / 10), level(instant + edge / 10)
+        if before != after:
+            points += [(instant, before), (instant + edge, after)]
+    return " ".join(f"{instant:.12g} {value:.6g}" for instant, value in points)
+
+
+def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
+         measures="", logic_delay=500e-12):
+    """Text of a whole-converter deck converting one level per period."""
+    stop = len(levels) * PERIOD
+    lines = [title]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        f".include {root}/spice/dac.spice",
+        f".include {root}/spice/adc_core.spice",
+        f".include {root}/spice/lentriadc.spice",
+        f'.model sar_logic_cosim d_cosim simulation="{root}/build/logic/sar_cosim.so" '
+        f"delay={logic_delay:.3g}",
+        "",
+        "* supply",
+    ]
+    if ripple:
+        lines += [
+            "vsupply supply_dc 0 {vdd}",
+            f"vripple vdd supply_dc PWL({square_ripple(stop)})",
+        ]
+    else:
+        lines.append("vsupply vdd 0 {vdd}")
+    lines += [
+        "",
+        "* references through their source impedance",
+        "vrefsource ref_source 0 {vref}",
+        "rref ref_source ref_feed 20",
+        "lref ref_feed vref 1n",
+        "vcmsource cm_source 0 {vcm}",
+        "rcm cm_source cm_feed 20",
+        "lcm cm_feed vcm 1n",
+        "",
+        "* inputs and clocks",
+        input_sources(levels).rstrip(),
+        "rinputp input_p vinp 50",
+        "rinputn input_n vinn 50",
+        f"vclock clock_source 0 PULSE(0 {{vdd}} 0 100p 100p {TRACK - 100e-12:.6g} {PERIOD:.6g})",
+        "rclock clock_source clks 50",
+        "vreset reset_source 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)",
+        "rreset reset_source reset 50",
+        "",
+        "xadc vinp vinn vref vcm clks reset "
+        + " ".join(f"code{bit}" for bit in range(BITS - 1, -1, -1))
+        + " eoc vdd 0 lentriadc",
+        "",
+        "* next-stage loads",
+    ]
+    lines += [f"cload{bit} code{bit} 0 10f" for bit in range(BITS)]
+    lines += ["cloadeoc eoc 0 10f", ""]
+    lines += [
+        ".option method=gear reltol=1e-4",
+        f".tran 0.1n {stop:.6g}",
+        ".save " + " ".join(probe(name) for name in RECORDED),
+    ]
+    if measures:
+        lines.append(measures.rstrip())
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {record} " + " ".join(probe(name) for name in RECORDED),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)

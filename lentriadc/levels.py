@@ -1,0 +1,118 @@
+"""Levels bench: the whole converter on transistors converts 8 DC levels at mid-code.
+
+Run by signoff as a command bench at each corner. A short deck first measures the
+top-plate gain a = Carray/(Carray + Cp) with the sampler and comparator attached,
+so the levels can sit at mid-code across the measured full scale.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+from . import harness, linearity, waves
+from .run import SimulationError, environment, figure, ngspice
+
+ARRAY_CAPACITANCE = 256 * 7.61e-15
+LEVEL_CODES = (64, 192, 320, 448, 576, 704, 832, 960)
+
+
+def gain_deck(root, includes):
+    """All bottom plates leave vcm after track, P side to ground and N side to vref."""
+    low = "PWL(0 {vdd} 300n {vdd} 300.1n 0)"
+    bits = range(8, -1, -1)
+    lines = ["top-plate gain of the converter"]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        f".include {root}/spice/dac.spice",
+        f".include {root}/spice/adc_core.spice",
+        "vsupply vdd 0 {vdd}",
+        "vrefsource ref_source 0 {vref}",
+        "rref ref_source ref_feed 20",
+        "lref ref_feed vref 1n",
+        "vcmsource cm_source 0 {vcm}",
+        "rcm cm_source cm_feed 20",
+        "lcm cm_feed vcm 1n",
+        "vinputp input_p 0 {vcm}",
+        "vinputn input_n 0 {vcm}",
+        "rinputp input_p vinp 50",
+        "rinputn input_n vinn 50",
+        "vclock clock_source 0 PWL(0 {vdd} 250n {vdd} 250.1n 0)",
+        "rclock clock_source clks 50",
+        "* eoc held high keeps the comparator in reset",
+        "veoc eoc 0 {vdd}",
+        f"vcontrol control 0 {low}",
+        "vdirection direction 0 {vdd}",
+        "xcore vinp vinn vref vcm clks eoc " + " ".join("control" for _ in bits) + " "
+        + " ".join("direction" for _ in bits) + " ready decision vdd 0 adc_core",
+        ".option method=gear reltol=1e-4",
+        ".tran 0.1n 450n",
+        ".save v(xcore.top_p) v(xcore.top_n)",
+        ".meas tran before find v(xcore.top_p,xcore.top_n) at=295n",
+        ".meas tran after find v(xcore.top_p,xcore.top_n) at=445n",
+        ".control",
+        "run",
+        "print before after",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def measured_value(log, name):
+    for line in log.splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) >= 2 and fields[0] == name:
+            try:
+                return float(fields[1])
+            except ValueError:
+                break
+    raise SimulationError(f"measure {name} missing from the log")
+
+
+def main():
+    setting = environment()
+    root = Path.cwd()
+    folder = Path(setting["dir"])
+    includes = [setting["header"], setting["netlist"]]
+    vref = float(setting["vref"])
+    vcm = float(setting["vcm"])
+
+    log = ngspice(gain_deck(root, includes), folder, "gain")
+    step = measured_value(log, "after") - measured_value(log, "before")
+    gain = -step / (vcm + (vref - vcm) * 255 / 256)
+    if not 0.5 < gain < 1.1:
+        raise SimulationError(f"top-plate gain {gain:.4f} is not plausible")
+
+    levels = linearity.mid_code_levels(vref, gain, LEVEL_CODES)
+    ngspice(harness.deck("levels of the whole converter", [0.0] + levels, root,
+                         includes=includes), folder, "levels")
+    columns = waves.read_wrdata(folder / "waves.txt", harness.RECORDED)
+    threshold = harness.THRESHOLD_SHARE * float(setting["vdd"])
+    found = waves.conversions(columns, harness.PERIOD, harness.TRACK, len(levels) + 1, threshold)[1:]
+
+    record = folder / "levels.txt"
+    record.write_text("".join(f"{level:.9g} {item.code}\n" for level, item in zip(levels, found))
+                      + f"end {len(found)}\n")
+    levels_read, codes = linearity.read_levels(record)
+    fit = linearity.best_fit(levels_read, codes, vref)
+
+    figure("fit_error_lsb", fit.fit_error_lsb)
+    figure("gain_error_pct", fit.gain_error_pct)
+    figure("offset_error_lsb", fit.offset_error_lsb)
+    figure("eoc_margin_ns", min(item.eoc_margin for item in found) * 1e9)
+    figure("comparisons_min", min(item.comparisons for item in found))
+    figure("comparisons_max", max(item.comparisons for item in found))
+    figure("top_plate_gain", gain)
+    figure("cp_ff", linearity.top_plate_parasitic(gain, ARRAY_CAPACITANCE) * 1e15)
+    for number, item in enumerate(found):
+        figure(f"code_{number}", item.code)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, linearity.LevelsError, waves.WavesError) as error:
+        sys.stderr.write(f"levels: {error}\n")
+        sys.exit(1)

@@ -1,0 +1,2 @@
+.subckt clockgen clks eoc outp outn compclk ready decision vdd vss
+.ends clockgen
