@@ -32,10 +32,9 @@ levels: logic
 
 rtl-test:
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_sar_logic.vvp tests/rtl/tb_sar_logic.sv rtl/sar_logic.sv
-	vvp -n build/rtl/tb_sar_logic.vvp | tee build/rtl/tb_sar_logic.log
-	grep -q '^failures = 0$$' build/rtl/tb_sar_logic.log
-	grep -q '^reset_unknowns = 0$$' build/rtl/tb_sar_logic.log
+	SIGNOFF_DIR=build/rtl sh scripts/logic_bench.sh | tee build/rtl/logic_bench.log
+	grep -q '^failures = 0$$' build/rtl/logic_bench.log
+	grep -q '^reset_unknowns = 0$$' build/rtl/logic_bench.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -25,8 +25,10 @@ def input_sources(levels, edge=5e-9):
         start = number * PERIOD + 1e-9
         previous = levels[number - 1] if number else 0.0
         for instant, value in ((start, previous), (start + edge, level)):
-            positive.append(f"{instant:.12g} {{vcm + {value / 2:.9g}}}")
-            negative.append(f"{instant:.12g} {{vcm - {value / 2:.9g}}}")
+            sign = "+" if value >= 0 else "-"
+            other = "-" if value >= 0 else "+"
+            positive.append(f"{instant:.12g} {{vcm {sign} {abs(value) / 2:.9g}}}")
+            negative.append(f"{instant:.12g} {{vcm {other} {abs(value) / 2:.9g}}}")
     return (
         "vinputp input_p 0 PWL(" + " ".join(positive) + ")\n"
         "vinputn input_n 0 PWL(" + " ".join(negative) + ")\n"
@@ -62,7 +64,7 @@ def square_ripple(stop, amplitude=0.03, frequency=8e6, edge=1e-9, phase_steps=8)
 
 
 def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
-         measures="", logic_delay=500e-12):
+         measures="", control="", logic_delay=500e-12):
     """Text of a whole-converter deck converting one level per period."""
     stop = len(levels) * PERIOD
     lines = [title]
@@ -123,6 +125,10 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
         "set wr_vecnames",
         "run",
         f"wrdata {record} " + " ".join(probe(name) for name in RECORDED),
+    ]
+    if control:
+        lines.append(control.rstrip())
+    lines += [
         ".endc",
         ".end",
         "",

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // vlnggen reorders the ports of the top module, so the logic is wrapped with
 // one input vector and one output vector
 module sar_cosim (

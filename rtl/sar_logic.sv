@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module sar_logic (
     input  logic       clks,
     input  logic       reset,
@@ -11,7 +13,7 @@ module sar_logic (
 
     // taken[k] is set by ready edge k+1
     logic [9:0] taken;
-    logic [9:0] bits;
+    logic [9:1] bits;
 
     always_ff @(posedge ready or posedge clks or posedge reset) begin
         if (clks || reset) begin
@@ -21,12 +23,13 @@ module sar_logic (
         end
     end
 
-    // one flop per decision feeds both code and dir, so the two never disagree
+    // one flop per decision feeds both its code bit and its dir bit, so the two
+    // never disagree; the tenth decision has no dir and goes straight to the output
     always_ff @(posedge ready or posedge clks or posedge reset) begin
         if (clks || reset) begin
             bits <= '0;
         end else begin
-            for (int k = 0; k < 10; k++) begin
+            for (int k = 0; k < 9; k++) begin
                 if (!taken[k] && (k == 0 || taken[k-1])) begin
                     bits[9-k] <= decision;
                 end
@@ -39,21 +42,21 @@ module sar_logic (
                    taken[4], taken[5], taken[6], taken[7]};
     assign dir = {bits[1], bits[9:2]};
 
-    // eoc and the output register move on the falling edge of the tenth ready,
-    // so code is stable for the whole high time of ready before eoc rises
+    // the output register loads on the tenth rising ready and eoc follows on its
+    // falling edge, so code is settled for the whole high time of ready before eoc rises
+    always_ff @(posedge ready or posedge reset) begin
+        if (reset) begin
+            code <= '0;
+        end else if (taken[8] && !taken[9]) begin
+            code <= {bits[9:1], decision};
+        end
+    end
+
     always_ff @(negedge ready or posedge clks or posedge reset) begin
         if (clks || reset) begin
             eoc <= 1'b0;
         end else begin
             eoc <= taken[9];
-        end
-    end
-
-    always_ff @(negedge ready or posedge reset) begin
-        if (reset) begin
-            code <= '0;
-        end else if (taken[9] && !eoc) begin
-            code <= bits;
         end
     end
 

@@ -16,6 +16,9 @@ module tb_sar_logic;
     integer failures = 0;
     integer reset_unknowns = 0;
     integer ready_edges;
+    logic [9:0] code_at_eoc;
+
+    always @(posedge eoc) code_at_eoc = code;
 
     // differential top-plate voltage in LSB, from what the logic drives
     function automatic real residue(input real input_lsb);
@@ -44,11 +47,11 @@ module tb_sar_logic;
     task automatic check_reset;
         if ($isunknown({cm, dir, code, eoc})) begin
             reset_unknowns = reset_unknowns + 1;
-            $display("unknown output after reset: cm=%b dir=%b code=%b eoc=%b", cm, dir, code, eoc);
+            $display("unknown output after reset: cm %b, dir %b, code %b, eoc %b", cm, dir, code, eoc);
         end
         if (cm !== 9'h1ff || eoc !== 1'b0) begin
             failures = failures + 1;
-            $display("reset state wrong: cm=%b eoc=%b", cm, eoc);
+            $display("reset state wrong: cm %b, eoc %b", cm, eoc);
         end
     endtask
 
@@ -58,7 +61,7 @@ module tb_sar_logic;
         #250;
         if (cm !== 9'h1ff || eoc !== 1'b0) begin
             failures = failures + 1;
-            $display("track state wrong before %f: cm=%b eoc=%b", input_lsb, cm, eoc);
+            $display("track state wrong before %f: cm %b, eoc %b", input_lsb, cm, eoc);
         end
         clks = 1'b0;
         #1;
@@ -91,11 +94,12 @@ module tb_sar_logic;
             input_lsb = target - 511.5;
             convert(input_lsb, ready_edges);
             expected = expected_code(input_lsb);
-            if (ready_edges != 10 || code !== expected[9:0] || eoc !== 1'b1) begin
+            if (ready_edges != 10 || code !== expected[9:0] || code_at_eoc !== expected[9:0]
+                || eoc !== 1'b1) begin
                 failures = failures + 1;
                 if (failures < 10)
-                    $display("input %f LSB: code %0d, expected %0d, ready edges %0d, eoc %b",
-                             input_lsb, code, expected, ready_edges, eoc);
+                    $display("input %f LSB: code %0d (%0d at eoc), expected %0d, ready edges %0d, eoc %b",
+                             input_lsb, code, code_at_eoc, expected, ready_edges, eoc);
             end
         end
 

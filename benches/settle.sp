@@ -1,0 +1,98 @@
+msb settling of the tri-level dac, both sides, with sampler, comparator and clock generator
+.include $ROOT/spice/dac.spice
+.csparam vsupply={vdd}
+.csparam lsb={2*vref/1024}
+
+* supplies
+vsupply vdd 0 {vdd}
+vrefsource vref_source 0 {vref}
+rref vref_source vref_line 20
+lref vref_line vref 1n
+vcmsource vcm_source 0 {vcm}
+rcm vcm_source vcm_line 20
+lcm vcm_line vcm 1n
+
+* local decoupling, about 15 pF each as in adc_core
+xdecapref vref 0 cap_cmim w=100u l=100u
+xdecapcm vcm 0 cap_cmim w=100u l=100u
+
+* input, +100.5 lsb in the first conversion and -100.5 lsb in the second
+.param vstep={100.5*vref/1024}
+vinpsource vinp_source 0 pwl(0 {vcm+vstep} 999n {vcm+vstep} 1000n {vcm-vstep})
+vinnsource vinn_source 0 pwl(0 {vcm-vstep} 999n {vcm-vstep} 1000n {vcm+vstep})
+rinp vinp_source vinp 50
+rinn vinn_source vinn 50
+
+* sample clock, track while high
+vclks clks_source 0 pulse({vdd} 0 250n 100p 100p 749.9n 1u)
+rclks clks_source clks 50
+xclockbuf clks_int clks vdd 0 sg13g2_buf_4
+xclockinv clksb_int clks_int vdd 0 sg13g2_inv_4
+
+* samplers
+xsamplep vinp top_p clks_int clksb_int vdd 0 sampler
+xsamplen vinn top_n clks_int clksb_int vdd 0 sampler
+
+* comparison loop
+xcomparator top_p top_n compclk outp outn vdd 0 comparator
+xclockgen clks_int 0 outp outn compclk ready decision vdd 0 clockgen
+
+* msb control, set once by the first ready and cleared while clks is high
+xflopfirst first first_n ready vdd clksb_int vdd 0 sg13g2_dfrbp_1
+xflopdir dir7 dir7_n first decision clksb_int vdd 0 sg13g2_dfrbp_1
+xflopcm set7 cm7 first vdd clksb_int vdd 0 sg13g2_dfrbp_1
+
+* interface buffers as in adc_core
+xcmbuf7 cmb7 cm7 vdd 0 sg13g2_buf_2
+xdirbuf7 upn7 dir7 vdd 0 sg13g2_buf_1
+xdirinv7 upp7 upn7 vdd 0 sg13g2_inv_1
+
+* arrays; every other bit and the n side cl stay on vcm
+xdacp top_p cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upp7 0 0 0 0 0 0 0 0 vref vcm vdd 0 dac
+xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm vdd 0 dac
+
+.option method=gear reltol=1e-4
+.save v(top_p) v(top_n) v(ready) v(compclk) v(cmb7)
+.tran 50p 1480n
+
+.control
+run
+let half = vsupply/2
+
+* first conversion, differential step down
+meas tran ready_down when v(ready)=$&half rise=1 td=250n
+meas tran switch_down when v(cmb7)=$&half fall=1 td=250n
+meas tran edge_down when v(compclk)=$&half rise=1 td=$&switch_down
+let late_down = edge_down + 200n
+meas tran early_level_down find v(top_p)-v(top_n) at=$&edge_down
+meas tran late_level_down find v(top_p)-v(top_n) at=$&late_down
+
+* second conversion, differential step up
+meas tran ready_up when v(ready)=$&half rise=1 td=1250n
+meas tran switch_up when v(cmb7)=$&half fall=1 td=1250n
+meas tran edge_up when v(compclk)=$&half rise=1 td=$&switch_up
+let late_up = edge_up + 200n
+meas tran early_level_up find v(top_p)-v(top_n) at=$&edge_up
+meas tran late_level_up find v(top_p)-v(top_n) at=$&late_up
+
+let msb_error_down_lsb = abs(early_level_down - late_level_down)/lsb
+let msb_error_up_lsb = abs(early_level_up - late_level_up)/lsb
+let msb_error_lsb = msb_error_down_lsb
+if msb_error_up_lsb > msb_error_lsb
+  let msb_error_lsb = msb_error_up_lsb
+end
+let settle_delay_ns = (edge_down - ready_down)*1e9
+if edge_up - ready_up < edge_down - ready_down
+  let settle_delay_ns = (edge_up - ready_up)*1e9
+end
+let logic_delay_ns = (switch_down - ready_down)*1e9
+if switch_up - ready_up > switch_down - ready_down
+  let logic_delay_ns = (switch_up - ready_up)*1e9
+end
+echo "msb_error_lsb = $&msb_error_lsb"
+echo "msb_error_up_lsb = $&msb_error_up_lsb"
+echo "msb_error_down_lsb = $&msb_error_down_lsb"
+echo "settle_delay_ns = $&settle_delay_ns"
+echo "logic_delay_ns = $&logic_delay_ns"
+.endc
+.end

@@ -1,0 +1,34 @@
+"""Code spread of the supply-ripple bench, read from the record that its deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import harness, waves
+from .run import figure
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    supply = float(os.environ["SIGNOFF_VDD"])
+    columns = waves.read_wrdata(folder / "waves.txt", harness.RECORDED)
+    count = round(columns["time"][-1] / harness.PERIOD)
+    found = waves.conversions(columns, harness.PERIOD, harness.TRACK, count,
+                              harness.THRESHOLD_SHARE * supply)[1:]
+    if len(found) < 8:
+        raise waves.WavesError(f"only {len(found)} conversions after the first")
+    codes = [item.code for item in found]
+    figure("code_spread_lsb", max(codes) - min(codes))
+    figure("code_min", min(codes))
+    figure("code_max", max(codes))
+    figure("comparisons_min", min(item.comparisons for item in found))
+    figure("comparisons_max", max(item.comparisons for item in found))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (KeyError, waves.WavesError) as error:
+        sys.stderr.write(f"ripple: {error}\n")
+        sys.exit(1)
