@@ -12,20 +12,21 @@ vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 
 * differential ramp on the bottom plates, centre and half span set per pass
-vunit unit 0 pwl(0 -1 {tstart} -1 {tstart+tramp} 1)
+vunit unit 0 pwl(0 0 {tstart} 0 {tstart+tramp} 1)
 vcentre centre 0 0
 vhalf half 0 20m
-bbotp botps 0 v = {vcm} + (v(centre) + v(half)*v(unit))/2
-bbotn botns 0 v = {vcm} - (v(centre) + v(half)*v(unit))/2
+bbotp botps 0 v = {vcm} + v(half)*v(unit)
+bbotn botns 0 v = {vcm} - v(half)*v(unit)
 rbotp botps botp 50
 rbotn botns botn 50
 xarrayp inp botp cap_cmim w=36u l=36u
 xarrayn inn botn cap_cmim w=36u l=36u
 
-* top plates float, held to vcm only at dc
-vbias bias 0 {vcm}
-rbiasp inp bias 1g
-rbiasn inn bias 1g
+* top plates float, set only at dc to the start of the ramp
+bbiasp biasp 0 v = {vcm} + (v(centre) - v(half))/2
+bbiasn biasn 0 v = {vcm} - (v(centre) - v(half))/2
+rbiasp inp biasp 1g
+rbiasn inn biasn 1g
 
 * clock, first rising edge at tstart
 vclk clks 0 pulse(0 {vdd} {tstart-50p} 100p 100p {period/2-100p} {period})
@@ -39,17 +40,18 @@ xload vddl 0 outp outn compclk ready decision vddl 0 clockgen
 .option method=gear reltol=1e-4 interp
 .save v(clk) v(clks) v(outp) v(outn) v(inp) v(inn) i(vsup)
 .control
-let th = vsupply/2
-let found = 0
-
-* coarse pass over +-20 mV, then a fine pass over +-1.6 mV about its estimate
-let pass = 0
-while pass < 2
-  if pass > 0
-    alter vcentre = $&centre_est
+set pass = 0
+set found = 1
+repeat 2
+  if $found < 0.5
+    break
+  end
+  if $pass > 0
+    alter vcentre = $centre_est
     alter vhalf = 1.6m
   end
   tran 10p 525n
+  let th = vsupply/2
   let vdiff = v(inp) - v(inn)
   let vin = vector(ncycles)
   let dec = vector(ncycles)
@@ -76,27 +78,20 @@ while pass < 2
     end
     let k = k + 1
   end
-  print firsthigh lastlow
-  print dec vin
-  let found = 0
+  set found = 0
   if firsthigh > 1
     if lastlow < ncycles - 1
-      let found = 1
+      set found = 1
       let offset = (vin[firsthigh] + vin[lastlow])/2
-      set centre_est = "$&offset"
+      set centre_est = $&offset
     end
   end
-  if found < 0.5
-    break
-  end
-  let pass = pass + 1
+  set pass = 1
 end
 
-if found > 0.5
+if $found > 0.5
   let offset_mv = offset*1e3
-  let band = lastlow - firsthigh + 1
   echo "offset_mv = $&offset_mv"
-  echo "band_cycles = $&band"
 
 * comparator energy per decision, clock input included
   let eclk = integ(v(clk)*(v(clks)-v(clk))/50)

@@ -1,7 +1,6 @@
 sampler track, hold and on-resistance at five input levels
 
 .csparam vsupply={vdd}
-.param lsb=1.953m
 
 * supplies, the dut on its own source for the power figure
 vdut vddut 0 {vdd}
@@ -33,7 +32,7 @@ xdut vin top clks clksb vddut 0 sampler
 .control
 run
 
-* on-resistance from the probe step at each level
+* the probe current returns through the switch, so v(top) - v(vin) rises by ron times 50 uA
 let ron_ohm = 0
 let k = 0
 while k < 5
@@ -89,7 +88,7 @@ if settle_up > settle_down
 end
 echo "settle_error_lsb = $&settle_error_lsb"
 
-* supply energy over the seven conversions
+* sampler supply only, the clksb inverter belongs to adc_core
 meas tran charge integ i(vdut) from=0.2u to=7.2u
 let power_uw = -charge/7*vsupply*1e12
 echo "power_uw = $&power_uw"

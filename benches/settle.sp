@@ -12,6 +12,9 @@ vcmsource vcm_source 0 {vcm}
 rcm vcm_source vcm_line 20
 lcm vcm_line vcm 1n
 
+* the operating point fails at slow without a start on the reference nets
+.nodeset v(vref_line)={vref} v(vref)={vref} v(vcm_line)={vcm} v(vcm)={vcm}
+
 * local decoupling, about 15 pF each as in adc_core
 xdecapref vref 0 cap_cmim w=100u l=100u
 xdecapcm vcm 0 cap_cmim w=100u l=100u
@@ -53,27 +56,30 @@ xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm v
 
 .option method=gear reltol=1e-4
 .save v(top_p) v(top_n) v(ready) v(compclk) v(cmb7)
-.tran 50p 1480n
+.tran 1n 1480n
 
 .control
 run
-let half = vsupply/2
+let start = 0.1*vsupply
+let half = 0.5*vsupply
+let vdiff = v(top_p) - v(top_n)
 
+* sampled as compclk starts to rise, since the comparator kickback during the edge is not dac settling
 * first conversion, differential step down
 meas tran ready_down when v(ready)=$&half rise=1 td=250n
 meas tran switch_down when v(cmb7)=$&half fall=1 td=250n
-meas tran edge_down when v(compclk)=$&half rise=1 td=$&switch_down
+meas tran edge_down when v(compclk)=$&start rise=1 td=$&switch_down
 let late_down = edge_down + 200n
-meas tran early_level_down find v(top_p)-v(top_n) at=$&edge_down
-meas tran late_level_down find v(top_p)-v(top_n) at=$&late_down
+meas tran early_level_down find vdiff at=$&edge_down
+meas tran late_level_down find vdiff at=$&late_down
 
 * second conversion, differential step up
 meas tran ready_up when v(ready)=$&half rise=1 td=1250n
 meas tran switch_up when v(cmb7)=$&half fall=1 td=1250n
-meas tran edge_up when v(compclk)=$&half rise=1 td=$&switch_up
+meas tran edge_up when v(compclk)=$&start rise=1 td=$&switch_up
 let late_up = edge_up + 200n
-meas tran early_level_up find v(top_p)-v(top_n) at=$&edge_up
-meas tran late_level_up find v(top_p)-v(top_n) at=$&late_up
+meas tran early_level_up find vdiff at=$&edge_up
+meas tran late_level_up find vdiff at=$&late_up
 
 let msb_error_down_lsb = abs(early_level_down - late_level_down)/lsb
 let msb_error_up_lsb = abs(early_level_up - late_level_up)/lsb
@@ -81,6 +87,13 @@ let msb_error_lsb = msb_error_down_lsb
 if msb_error_up_lsb > msb_error_lsb
   let msb_error_lsb = msb_error_up_lsb
 end
+
+* last time outside half an lsb of the final value, before the edge
+let outside_down = (abs(vdiff - late_level_down) gt 0.5*lsb) * (time gt switch_down) * (time lt edge_down)
+let outside_up = (abs(vdiff - late_level_up) gt 0.5*lsb) * (time gt switch_up) * (time lt edge_up)
+let settle_down_ns = (vecmax(outside_down*time) - switch_down)*1e9
+let settle_up_ns = (vecmax(outside_up*time) - switch_up)*1e9
+
 let settle_delay_ns = (edge_down - ready_down)*1e9
 if edge_up - ready_up < edge_down - ready_down
   let settle_delay_ns = (edge_up - ready_up)*1e9
@@ -92,6 +105,8 @@ end
 echo "msb_error_lsb = $&msb_error_lsb"
 echo "msb_error_up_lsb = $&msb_error_up_lsb"
 echo "msb_error_down_lsb = $&msb_error_down_lsb"
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
 echo "settle_delay_ns = $&settle_delay_ns"
 echo "logic_delay_ns = $&logic_delay_ns"
 .endc

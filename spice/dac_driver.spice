@@ -5,17 +5,25 @@
 .func area(w) {w/fingers(w)*(0.34u+(fingers(w)-1)/2*0.38u)}
 .func perim(w) {2*(w/fingers(w)*((fingers(w)-1)/2+1)+0.34u+(fingers(w)-1)/2*0.38u)}
 
-* widths per capacitor unit, never below 0.15u
+* widths per capacitor unit of 7.6 fF, never below 0.15u
+* ron 71 kohm um at slow, source at vcm, bulk at vss (own sweep): 89 kohm x 7.6 fF = 0.68 ns per unit
 .param w_tgn={max(0.15u, units*0.8u)}
+* ron 2.1 Mohm um at slow and 89 kohm um at tt at vcm: conducts when a kicked plate rises above vcm
 .param w_tgp={max(0.15u, units*0.4u)}
+* ron 863 ohm um at slow, vgs 1.08 (table): 0.16 ns per unit, small beside the vcm gates in series
 .param w_outn={max(0.15u, units*0.04u)}
+* ron 2.82 kohm um at slow, vsg 1.0 (table): 0.18 ns per unit
 .param w_outp={max(0.15u, units*0.12u)}
+* fanout 3.4 into the vcm gate pmos, cm stage and nand, fo4 124 ps at slow (delay table)
 .param w_cmbn={max(0.15u, units*0.06u)}
 .param w_cmbp={max(0.15u, units*0.15u)}
+* fanout 3 into the vcm gate nmos and nor
 .param w_cmtn={max(0.15u, units*0.08u)}
 .param w_cmtp={max(0.15u, units*0.2u)}
+* fanout 1.7 into the output pmos, two nmos in series
 .param w_nandn={max(0.15u, units*0.04u)}
 .param w_nandp={max(0.15u, units*0.03u)}
+* fanout 1 into the output nmos, two pmos in series
 .param w_norn={max(0.15u, units*0.015u)}
 .param w_norp={max(0.15u, units*0.04u)}
 

@@ -2,32 +2,57 @@
 
 .subckt sampler vin top clks clksb vdd vss
 
-* sampling switch, drain shared in the middle so the top-side junction stays small
-xmain top gate vin vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+* sampling switch
+* ron*w 1058 ohm um at slow, vgs 1.0 (table); 191 ohm at slow with vin 1.0 and its body effect.
+* wider raises the hold pedestal against vin above 1 lsb at fast. drain on top shared in the middle.
+xmain top gate vin vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ad=1.425p as=2.55p pd=8.26u ps=16.36u
 
-* boost capacitor, charged to vdd in hold
-xcboost boost bottom cap_cmim w=11u l=11u
+* boost capacitor, 490 fF at tt against about 45 fF on the gate and boost nodes (boost 0.93 vdd at slow).
+* ten times the gate load, so a tenth of it leaves the switch nearly off at high vin
+xcboost boost bottom cap_cmim w=18u l=18u
 
-* recharge of the boost capacitor in hold
+* recharge in hold
+* ron 4.9 kohm at slow, vsg 1.08 (table 2430 ohm um): 2.5 ns on the boost capacitor
 xcharge boost gate vdd boost sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xbottom bottom clksb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* ron 530 ohm at slow, vgs 1.08 (table 1058 ohm um at vgs 1.0)
+xbottom bottom release vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* boost capacitor across vin and the switch gate in track
+* bottom plate released only once the gate is up, and grounded only once it is down
+* nmos 0.5u against a weak long pmos puts the threshold below the tail high level (0.78 V at slow)
+xsensen release tail vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsensep release tail vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* boost capacitor across vin and the gate in track
+* ron 1.2 kohm at slow, vsg 1.08 (table 2430 ohm um): gate up in about 0.2 ns
 xconnect gate pgate boost boost sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xinput bottom gate vin bottom sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* ron 2.1 kohm at slow, vgs 1.0 (table); kept narrow to limit the kick on vin at turn-off
+xinput bottom gate vin bottom sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* minimum, only holds pgate on the bottom plate
 xpgatelow pgate gate bottom bottom sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* minimum, starts the boost at the rising clks
 xpgatestart pgate clks bottom vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* minimum, turns the connect device off in hold
 xpgatehigh pgate clks vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* gate discharge in hold
-xprotect gate vdd tail tail sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* gate discharge
+* 4x the discharge device so the tail stays near vdd - vth while the gate falls (drain-source 1.58 V
+* at slow, 1.61 V with 6u). ron 265 ohm at slow, vgs 1.0 (table 1058 ohm um)
+xprotect gate vdd tail tail sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* ron 530 ohm at slow, vgs 1.08 (table); a fast gate fall keeps the pedestal spread down
+* (0.83 lsb at fast against 0.97 with 1u)
 xdischarge tail clksb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* estimated wiring
+* xinput and xpgatelow sit in an isolated p-well on the bottom plate, xprotect in one on the tail.
+* With the wells on vss their drain junctions would see the boosted gate. Both wells are on nBuLay
+* with the n-ring on vdd.
+
+* estimated wiring and wells
 cgatewire gate vss 4f
 * wire
-cboostwire boost vss 2f
-* wire
+cboostwire boost vss 6f
+* wire and n-well
+cbottomwire bottom vss 4f
+* wire and isolated p-well
 ctopwire top vss 2f
 * wire
 
