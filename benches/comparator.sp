@@ -1,28 +1,28 @@
 comparator offset, decision time and energy
 .csparam vsupply={vdd}
-.csparam period=10e-9
-.csparam ncycles=50
-.csparam tstart=20e-9
 .csparam lsb=1.953e-3
-.csparam tstep=10e-12
-.csparam e0time={tstart-1n}
-.csparam e1time={tstart+49*period-1n}
-.param period=10n tstart=20n tramp={49*period}
+.csparam period=10e-9
+.csparam tstart=20e-9
+.csparam tstep=50e-12
+.csparam ncycles=25
+.param period=10n tstart=20n
 vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 
-* differential ramp on the bottom plates, centre and half span set per pass
-vunit unit 0 pwl(0 0 {tstart} 0 {tstart+tramp} 1)
+* bottom-plate stimulus: a ramp over each search pass, a step between the two decision-time cycles
+vramp ramp 0 pwl(0 0 {tstart} 0 {tstart+24*period} 1)
+vstep step 0 pwl(0 0 {tstart+1.5*period+1n} 0 {tstart+1.5*period+2n} 1)
 vcentre centre 0 0
-vhalf half 0 20m
-bbotp botps 0 v = {vcm} + v(half)*v(unit)
-bbotn botns 0 v = {vcm} - v(half)*v(unit)
+vhalf half 0 24m
+vjump jump 0 0
+bbotp botps 0 v = {vcm} + v(half)*v(ramp) + v(jump)*v(step)
+bbotn botns 0 v = {vcm} - v(half)*v(ramp) - v(jump)*v(step)
 rbotp botps botp 50
 rbotn botns botn 50
 xarrayp inp botp cap_cmim w=36u l=36u
 xarrayn inn botn cap_cmim w=36u l=36u
 
-* top plates float, set only at dc to the start of the ramp
+* top plates float, set only at dc to the start of the pass
 bbiasp biasp 0 v = {vcm} + (v(centre) - v(half))/2
 bbiasn biasn 0 v = {vcm} - (v(centre) - v(half))/2
 rbiasp inp biasp 1g
@@ -34,37 +34,39 @@ rclk clks clk 50
 
 xdut inp inn clk outp outn vdd 0 comparator
 
-* next stage held idle, its inputs as the load
-xload vddl 0 outp outn compclk ready decision vddl 0 clockgen
+* next stage: the clock generator's resolved-decision detection, the only part that its inputs reach
+xload outp outn respb resnb vddl 0 clockgen_resolve
 
-.option method=gear reltol=1e-4 interp
-.save v(clk) v(clks) v(outp) v(outn) v(inp) v(inn) i(vsup)
+.option method=gear reltol=1e-4
+.save v(clk) v(outp) v(outn) v(inp) v(inn) i(vsup) i(vclk)
 .control
-set pass = 0
+let th = vsupply/2
+let vin = vector(ncycles)
+let dec = vector(ncycles)
+
+* coarse pass over +-24 mV in 2 mV steps, then a fine pass over +-1.2 mV in 0.1 mV steps
 set found = 1
+set pass = 0
 repeat 2
-  if $found < 0.5
-    break
-  end
   if $pass > 0
     alter vcentre = $centre_est
-    alter vhalf = 1.6m
+    alter vhalf = 1.2m
   end
-  tran 10p 525n
-  let th = vsupply/2
+  tran 50p 270n 0 1n
+  set tranplot = $curplot
   let vdiff = v(inp) - v(inn)
-  let vin = vector(ncycles)
-  let dec = vector(ncycles)
+  let vout = v(outp)
+  linearize vdiff vout
   let k = 0
   while k < ncycles
     let iedge = floor((tstart - 150e-12 + k*period)/tstep + 0.5)
     let ilate = floor((tstart + k*period + period/2 - 500e-12)/tstep + 0.5)
     let vin[k] = vdiff[iedge]
-    let dec[k] = v(outp)[ilate] gt th
+    let dec[k] = vout[ilate] gt th
     let k = k + 1
   end
 
-* transition band, first cycle skipped
+* transition band, first cycle after the operating point skipped
   let firsthigh = -1
   let lastlow = -1
   let k = 1
@@ -78,51 +80,57 @@ repeat 2
     end
     let k = k + 1
   end
-  set found = 0
-  if firsthigh > 1
-    if lastlow < ncycles - 1
-      set found = 1
-      let offset = (vin[firsthigh] + vin[lastlow])/2
-      set centre_est = $&offset
-    end
+  if firsthigh < 2 or lastlow > ncycles - 2
+    set found = 0
+    echo "offset outside the searched range in pass $pass"
+    break
   end
+  let estimate = (vin[firsthigh] + vin[lastlow])/2
+  let spacing = 1e3*(vin[ncycles-1] - vin[1])/(ncycles - 2)
+  set centre_est = $&estimate
+  set step_mv = $&spacing
+  setplot $tranplot
   set pass = 1
 end
 
 if $found > 0.5
+  let offset = $centre_est
   let offset_mv = offset*1e3
   echo "offset_mv = $&offset_mv"
+  echo "offset_step_mv = $step_mv"
 
-* comparator energy per decision, clock input included
-  let eclk = integ(v(clk)*(v(clks)-v(clk))/50)
+* energy per decision over the fine pass, clock input included
+  let eclk = integ(-v(clk)*i(vclk))
   let esup = -vsupply*integ(i(vsup))
-  meas tran eclk0 find eclk at=$&e0time
-  meas tran eclk1 find eclk at=$&e1time
-  meas tran esup0 find esup at=$&e0time
-  meas tran esup1 find esup at=$&e1time
+  let t0 = tstart + period - 1e-9
+  let t1 = tstart + ncycles*period - 1e-9
+  meas tran eclk0 find eclk at=$&t0
+  meas tran eclk1 find eclk at=$&t1
+  meas tran esup0 find esup at=$&t0
+  meas tran esup1 find esup at=$&t1
   let energy_fj = 1e15*(eclk1 - eclk0 + esup1 - esup0)/(ncycles - 1)
   echo "energy_fj = $&energy_fj"
 
-* cycles nearest to +0.5 LSB and -0.5 LSB about the offset
-  let kp = 1
-  let kn = 1
-  let k = 1
-  while k < ncycles
-    if abs(vin[k] - offset - lsb/2) < abs(vin[kp] - offset - lsb/2)
-      let kp = k
-    end
-    if abs(vin[k] - offset + lsb/2) < abs(vin[kn] - offset + lsb/2)
-      let kn = k
-    end
-    let k = k + 1
-  end
-  let overdrive_p_mv = (vin[kp] - offset)*1e3
-  let overdrive_n_mv = (vin[kn] - offset)*1e3
+* decision pass: warm-up and +0.5 lsb cycles, then -0.5 lsb after the step
+  let centre_dec = offset + lsb/2
+  let jump_dec = -lsb/2
+  alter vcentre = $&centre_dec
+  alter vhalf = 0
+  alter vjump = $&jump_dec
+  tran 50p 50n 0 1n
+  let offset = $centre_est
+  let vdiff = v(inp) - v(inn)
+  let tsp = tstart - 150e-12 + period
+  let tsn = tsp + period
+  meas tran vinp_dec find vdiff at=$&tsp
+  meas tran vinn_dec find vdiff at=$&tsn
+  let overdrive_p_mv = (vinp_dec - offset)*1e3
+  let overdrive_n_mv = (vinn_dec - offset)*1e3
   echo "overdrive_p_mv = $&overdrive_p_mv"
   echo "overdrive_n_mv = $&overdrive_n_mv"
-  let tp0 = tstart + kp*period - 1e-9
+  let tp0 = tstart + period - 1e-9
   let tp1 = tp0 + period/2 + 1e-9
-  let tn0 = tstart + kn*period - 1e-9
+  let tn0 = tstart + 2*period - 1e-9
   let tn1 = tn0 + period/2 + 1e-9
   meas tran tclkp when v(clk)=th rise=1 from=$&tp0 to=$&tp1
   meas tran toutp when v(outp)=th rise=1 from=$&tp0 to=$&tp1
@@ -136,13 +144,11 @@ if $found > 0.5
   end
   echo "decision_ns = $&decision_ns"
 
-* kickback onto the top plates during the +0.5 LSB cycle
+* kickback onto the top plates during the +0.5 lsb cycle
   let vcom = (v(inp) + v(inn))/2
-  let tk = tp1 + period/2 - 1e-9
   meas tran vd0 find vdiff at=$&tp0
   meas tran vdmax max vdiff from=$&tp0 to=$&tp1
   meas tran vdmin min vdiff from=$&tp0 to=$&tp1
-  meas tran vd1 find vdiff at=$&tk
   meas tran vc0 find vcom at=$&tp0
   meas tran vcmax max vcom from=$&tp0 to=$&tp1
   meas tran vcmin min vcom from=$&tp0 to=$&tp1
@@ -151,5 +157,6 @@ if $found > 0.5
   echo "kickback_diff_uv = $&kick_diff_uv"
   echo "kickback_cm_mv = $&kick_cm_mv"
 end
+rusage totaltime
 .endc
 .end

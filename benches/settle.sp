@@ -54,9 +54,11 @@ xdirinv7 upp7 upn7 vdd 0 sg13g2_inv_1
 xdacp top_p cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upp7 0 0 0 0 0 0 0 0 vref vcm vdd 0 dac
 xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm vdd 0 dac
 
-.option method=gear reltol=1e-4
+* the direct newton step of the operating point fails on the closed loop at slow, and stacked
+* driver nodes that float while both their devices are off stop the transient without a shunt
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .save v(top_p) v(top_n) v(ready) v(compclk) v(cmb7)
-.tran 1n 1480n
+.tran 1n 1500n
 
 .control
 run

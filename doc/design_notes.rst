@@ -25,3 +25,34 @@ Code captured on eoc lost its last bit
    output register now loads on the rising tenth ready and eoc rises on its
    falling edge. The logic bench reads the code at the rising eoc of every
    conversion.
+
+Simulation
+----------
+
+Operating point of the closed loop
+   At slow every node of the settle deck came out as NaN and the operating
+   point failed, while any one of the DAC, the samplers or the comparison loop
+   alone converged. The direct Newton step starts the comparator, the clock
+   generator and the drivers from a state that the loop cannot leave. The
+   decks now set ``noopiter``, so the operating point goes straight to gmin
+   stepping, which converges at every corner.
+
+Floating top plates at time zero
+   The first whole-converter deck started the sample clock low, so both top
+   plates were held only by capacitors at the operating point and ngspice
+   returned NaN. The sample clock now starts high, in track, and falls at
+   250 ns as before.
+
+Transient stopped on the reference line
+   The settle deck at typical stopped with "timestep too small" at the
+   reference line, about 20 ns after the MSB switched, in both directions.
+   The stacked nodes inside each driver's NAND and NOR float while both of
+   their devices are off. A shunt of 1 Tohm on every node (``rshunt=1e12``)
+   lets the transient finish. It adds 1 pA per volt, which moves a held top
+   plate by less than 1 uV over a conversion. A shunt of 100 Tohm was too
+   weak.
+
+Settle record too short
+   The settle deck stopped at 1480 ns, but its second measure reads 200 ns
+   after the second conversion's first comparator edge, at 1484 ns at slow.
+   The deck now runs to 1500 ns.

@@ -99,7 +99,8 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
         input_sources(levels).rstrip(),
         "rinputp input_p vinp 50",
         "rinputn input_n vinn 50",
-        f"vclock clock_source 0 PULSE(0 {{vdd}} 0 100p 100p {TRACK - 100e-12:.6g} {PERIOD:.6g})",
+        f"vclock clock_source 0 PULSE({{vdd}} 0 {TRACK:.6g} 100p 100p "
+        f"{PERIOD - TRACK - 100e-12:.6g} {PERIOD:.6g})",
         "rclock clock_source clks 50",
         "vreset reset_source 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)",
         "rreset reset_source reset 50",
@@ -113,8 +114,10 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
     lines += [f"cload{bit} code{bit} 0 10f" for bit in range(BITS)]
     lines += ["cloadeoc eoc 0 10f", ""]
     lines += [
-        ".option method=gear reltol=1e-4",
-        f".tran 0.1n {stop:.6g}",
+        "* the direct newton step of the operating point fails on the closed loop at slow, and stacked",
+        "* driver nodes that float while both their devices are off stop the transient without a shunt",
+        ".option method=gear reltol=1e-4 noopiter rshunt=1e12",
+        f".tran 1n {stop:.6g}",
         ".save " + " ".join(probe(name) for name in RECORDED),
     ]
     if measures:

@@ -44,14 +44,16 @@ def gain_deck(root, includes):
         "vdirection direction 0 {vdd}",
         "xcore vinp vinn vref vcm clks eoc " + " ".join("control" for _ in bits) + " "
         + " ".join("direction" for _ in bits) + " ready decision vdd 0 adc_core",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 noopiter rshunt=1e12",
         ".tran 0.1n 450n",
         ".save v(xcore.top_p) v(xcore.top_n)",
-        ".meas tran before find v(xcore.top_p,xcore.top_n) at=295n",
-        ".meas tran after find v(xcore.top_p,xcore.top_n) at=445n",
+        ".meas tran before_p find v(xcore.top_p) at=295n",
+        ".meas tran before_n find v(xcore.top_n) at=295n",
+        ".meas tran after_p find v(xcore.top_p) at=445n",
+        ".meas tran after_n find v(xcore.top_n) at=445n",
         ".control",
         "run",
-        "print before after",
+        "print before_p before_n after_p after_n",
         ".endc",
         ".end",
         "",
@@ -79,7 +81,8 @@ def main():
     vcm = float(setting["vcm"])
 
     log = ngspice(gain_deck(root, includes), folder, "gain")
-    step = measured_value(log, "after") - measured_value(log, "before")
+    step = (measured_value(log, "after_p") - measured_value(log, "before_p")
+            - measured_value(log, "after_n") + measured_value(log, "before_n"))
     gain = -step / (vcm + (vref - vcm) * 255 / 256)
     if not 0.5 < gain < 1.1:
         raise SimulationError(f"top-plate gain {gain:.4f} is not plausible")

@@ -49,5 +49,10 @@ def power():
 
 if __name__ == "__main__":
     root = Path(__file__).resolve().parent.parent
-    (root / "benches/ripple.sp").write_text(ripple())
-    (root / "benches/power.sp").write_text(power())
+    out = root / "benches"
+    if len(sys.argv) == 3 and sys.argv[1] == "--out":
+        out = Path(sys.argv[2])
+    elif len(sys.argv) != 1:
+        sys.exit("usage: gen_benches.py [--out FOLDER]")
+    (out / "ripple.sp").write_text(ripple())
+    (out / "power.sp").write_text(power())

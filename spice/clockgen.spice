@@ -1,6 +1,6 @@
 * internal clock generator with resolved-decision detection
 
-.subckt clockgen clks eoc outp outn compclk ready decision vdd vss
+.subckt clockgen_resolve outp outn respb resnb vdd vss
 
 * high-threshold detectors, trip near 0.6 vdd against a metastable level near 0.48 vdd
 xhpp hpb outp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -27,6 +27,12 @@ xhighp highp hpb vdd vss sg13g2_inv_1
 xhighn highn hnb vdd vss sg13g2_inv_1
 xresp respb highp lown vdd vss sg13g2_nand2_1
 xresn resnb highn lowp vdd vss sg13g2_nand2_1
+.ends clockgen_resolve
+
+.subckt clockgen clks eoc outp outn compclk ready decision vdd vss
+
+* resolved-decision detection
+xresolve outp outn respb resnb vdd vss clockgen_resolve
 
 * decision latch, holds through the comparator reset and clears in track
 xlatchp q respb qb vdd vss sg13g2_nand2_1
