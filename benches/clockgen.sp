@@ -36,11 +36,11 @@ xcount2 q2 q2n q1n q2n clksb vddl 0 sg13g2_dfrbp_1
 xcount3 q3 q3n q2n q3n clksb vddl 0 sg13g2_dfrbp_1
 xeoc eoc q3 q1 vddl 0 sg13g2_and2_1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 noopiter
 .save v(clks) v(compclk) v(ready) v(decision) v(outp) v(outn) v(eoc) i(vsupg)
 .control
 let th = vsupply/2
-tran 100p 360n 0 500p
+tran 100p 400n 0 500p
 rusage all
 wrdata cg.txt v(clks) v(compclk) v(outp) v(outn) v(ready) v(decision) v(eoc)
 

@@ -22,11 +22,13 @@ rbotn botns botn 50
 xarrayp inp botp cap_cmim w=36u l=36u
 xarrayn inn botn cap_cmim w=36u l=36u
 
-* top plates float, set only at dc to the start of the pass
+* top plates float, set only at dc to the start of the pass. input leakage at fast lifts them by about
+* 1 mV on 100 mohm (10 mV on 1 gohm moved the offset by 0.26 mV), and the decision pass corrects its
+* level by the differential shift that the fine pass saw.
 bbiasp biasp 0 v = {vcm} + (v(centre) - v(half))/2
 bbiasn biasn 0 v = {vcm} - (v(centre) - v(half))/2
-rbiasp inp biasp 1g
-rbiasn inn biasn 1g
+rbiasp inp biasp 100meg
+rbiasn inn biasn 100meg
 
 * clock, first rising edge at tstart
 vclk clks 0 pulse(0 {vdd} {tstart-50p} 100p 100p {period/2-100p} {period})
@@ -34,7 +36,9 @@ rclk clks clk 50
 
 xdut inp inn clk outp outn vdd 0 comparator
 
-* next stage: the clock generator's resolved-decision detection, the only part that its inputs reach
+* next stage: the clock generator's resolved-decision detection, the only part that outp and outn reach.
+* its schematic is included for that subcircuit alone, since the whole clock generator would triple the run time.
+.include ../spice/clockgen.spice
 xload outp outn respb resnb vddl 0 clockgen_resolve
 
 .option method=gear reltol=1e-4
@@ -45,13 +49,16 @@ let vin = vector(ncycles)
 let dec = vector(ncycles)
 
 * coarse pass over +-24 mV in 2 mV steps, then a fine pass over +-1.2 mV in 0.1 mV steps
-set found = 1
+set found = 0
 set pass = 0
-repeat 2
-  if $pass > 0
-    alter vcentre = $centre_est
-    alter vhalf = 1.2m
-  end
+set retries = 1
+set target = 0
+set shift = 0
+set halfspan = 24e-3
+repeat 4
+  let setting = $target
+  alter vcentre = $&setting
+  alter vhalf = $halfspan
   tran 50p 270n 0 1n
   set tranplot = $curplot
   let vdiff = v(inp) - v(inn)
@@ -65,6 +72,8 @@ repeat 2
     let dec[k] = vout[ilate] gt th
     let k = k + 1
   end
+  let error = vin[0] - setting + $halfspan
+  set shift = $&error
 
 * transition band, first cycle after the operating point skipped
   let firsthigh = -1
@@ -80,24 +89,47 @@ repeat 2
     end
     let k = k + 1
   end
-  if firsthigh < 2 or lastlow > ncycles - 2
-    set found = 0
-    echo "offset outside the searched range in pass $pass"
-    break
-  end
+  let inside = firsthigh gt 1 and lastlow lt ncycles - 1
   let estimate = (vin[firsthigh] + vin[lastlow])/2
   let spacing = 1e3*(vin[ncycles-1] - vin[1])/(ncycles - 2)
-  set centre_est = $&estimate
-  set step_mv = $&spacing
+  let bottom = vin[1]
+  let top = vin[ncycles-1]
+  set inside = $&inside
+  set estimate = $&estimate
+  set spacing = $&spacing
+  set bottom = $&bottom
+  set top = $&top
+  set lowside = $&firsthigh
   setplot $tranplot
-  set pass = 1
+
+  if $inside > 0.5
+    if $pass > 0
+      set found = 1
+      break
+    end
+    set target = $estimate
+    set halfspan = 1.2e-3
+    set pass = 1
+  else
+    if $pass eq 0 or $retries eq 0
+      echo "offset outside the searched range in pass $pass"
+      break
+    end
+    echo "offset beyond the fine window, searching again from its edge"
+    set retries = 0
+    set target = $top
+    if $lowside eq 1
+      set target = $bottom
+    end
+  end
 end
 
 if $found > 0.5
-  let offset = $centre_est
+  let offset = $estimate
   let offset_mv = offset*1e3
+  let step_mv = $spacing
   echo "offset_mv = $&offset_mv"
-  echo "offset_step_mv = $step_mv"
+  echo "offset_step_mv = $&step_mv"
 
 * energy per decision over the fine pass, clock input included
   let eclk = integ(-v(clk)*i(vclk))
@@ -112,13 +144,13 @@ if $found > 0.5
   echo "energy_fj = $&energy_fj"
 
 * decision pass: warm-up and +0.5 lsb cycles, then -0.5 lsb after the step
-  let centre_dec = offset + lsb/2
+  let centre_dec = offset + lsb/2 - ($shift)
   let jump_dec = -lsb/2
   alter vcentre = $&centre_dec
   alter vhalf = 0
   alter vjump = $&jump_dec
   tran 50p 50n 0 1n
-  let offset = $centre_est
+  let offset = $estimate
   let vdiff = v(inp) - v(inn)
   let tsp = tstart - 150e-12 + period
   let tsn = tsp + period

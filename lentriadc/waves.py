@@ -8,6 +8,14 @@ class WavesError(ValueError):
     """A waveform file that is missing, truncated or cannot be read."""
 
 
+def column_name(vector):
+    """v(xadc.xcore.compclk) is read as compclk, v(code0) as code0."""
+    name = vector.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.rsplit(".", 1)[-1]
+
+
 def read_wrdata(path, required=()):
     """Read a wrdata file written with wr_singlescale and wr_vecnames set.
 
@@ -21,7 +29,9 @@ def read_wrdata(path, required=()):
         raise WavesError(f"cannot read {path}: {error}") from error
     if not header:
         raise WavesError(f"{path}: empty file")
-    names = ["time"] + [name.lower() for name in header[1:]]
+    names = ["time"] + [column_name(name) for name in header[1:]]
+    if len(set(names)) != len(names):
+        raise WavesError(f"{path}: two columns share a name in {' '.join(header)}")
     columns = {name: [] for name in names}
     for number, fields in enumerate(rows, 2):
         if len(fields) != len(names):

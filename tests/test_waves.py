@@ -12,28 +12,36 @@ VDD = 1.2
 
 
 def write_record(path, conversions):
-    """A wrdata record of whole periods: (code, compclk rising edges, eoc rise) for each."""
+    """A wrdata record of whole periods: (code, compclk rising edges, eoc rise) for each.
+
+    Instants are counted in picoseconds, so that an edge is never misplaced by rounding.
+    """
     names = ["clks", "eoc", "compclk"] + [f"code{bit}" for bit in range(10)]
+    picoseconds = 1e-12
+    period, track = round(PERIOD / picoseconds), round(TRACK / picoseconds)
     rows = []
     code_before = 0
     for number, (code, edges, eoc_rise) in enumerate(conversions):
-        base = number * PERIOD
-        instants = {base, base + TRACK, base + PERIOD - 1e-9}
+        base = number * period
+        edges = [round(edge / picoseconds) for edge in edges]
+        rise = None if eoc_rise is None else round(eoc_rise / picoseconds)
+        instants = {0, track, period - 1000}
         for edge in edges:
-            instants |= {base + edge - 0.1e-9, base + edge, base + edge + 2e-9}
-        if eoc_rise is not None:
-            instants |= {base + eoc_rise - 0.1e-9, base + eoc_rise}
-        for instant in sorted(instants):
-            local = instant - base
-            clock = VDD if local < TRACK else 0.0
-            comparator = VDD if any(edge <= local < edge + 2e-9 for edge in edges) else 0.0
-            end_seen = eoc_rise is not None and local >= eoc_rise
+            instants |= {edge - 100, edge, edge + 2000}
+        if rise is not None:
+            instants |= {rise - 100, rise}
+        for local in sorted(instants):
+            clock = VDD if local < track else 0.0
+            comparator = VDD if any(edge <= local < edge + 2000 for edge in edges) else 0.0
+            end_seen = rise is not None and local >= rise
             current = code if end_seen else code_before
             bits = [VDD if current >> bit & 1 else 0.0 for bit in range(10)]
-            rows.append([instant, clock, VDD if end_seen else 0.0, comparator] + bits)
+            rows.append([(base + local) * picoseconds, clock, VDD if end_seen else 0.0,
+                         comparator] + bits)
         code_before = code
     rows.append([len(conversions) * PERIOD] + rows[-1][1:])
-    lines = ["time " + " ".join(f"v({name})" for name in names)]
+    probes = ["xadc.xcore.compclk" if name == "compclk" else name for name in names]
+    lines = ["time " + " ".join(f"v({name})" for name in probes)]
     lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
@@ -99,6 +107,11 @@ def test_missing_file(tmp_path):
 def test_bad_records(name, message):
     with pytest.raises(waves.WavesError, match=message):
         waves.read_wrdata(CASES / name)
+
+
+def test_duplicate_column():
+    with pytest.raises(waves.WavesError, match="share a name"):
+        waves.read_wrdata(CASES / "waves_duplicate.txt")
 
 
 def test_missing_column():
