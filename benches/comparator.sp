@@ -9,8 +9,9 @@ comparator offset, decision time and energy
 vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 
-* bottom-plate stimulus: a ramp over each search pass, a step between the two decision-time cycles
-vramp ramp 0 pwl(0 0 {tstart} 0 {tstart+24*period} 1)
+* bottom-plate stimulus: a ramp over each search pass, a step between the two decision-time cycles.
+* both bend in the reset phase, since a bend on a clock edge stalled the time step.
+vramp ramp 0 pwl(0 0 {tstart-period/4} 0 {tstart+23.75*period} 1)
 vstep step 0 pwl(0 0 {tstart+1.5*period+1n} 0 {tstart+1.5*period+2n} 1)
 vcentre centre 0 0
 vhalf half 0 24m
@@ -41,7 +42,7 @@ xdut inp inn clk outp outn vdd 0 comparator
 .include ../spice/clockgen.spice
 xload outp outn respb resnb vddl 0 clockgen_resolve
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 noopiter
 .save v(clk) v(outp) v(outn) v(inp) v(inn) i(vsup) i(vclk)
 .control
 let th = vsupply/2
@@ -72,7 +73,8 @@ repeat 4
     let dec[k] = vout[ilate] gt th
     let k = k + 1
   end
-  let error = vin[0] - setting + $halfspan
+  let istart = floor((tstart - period/2 + 2e-9)/tstep + 0.5)
+  let error = vdiff[istart] - setting + $halfspan
   set shift = $&error
 
 * transition band, first cycle after the operating point skipped

@@ -24,8 +24,9 @@ there is none, and the test or run that covers it.
      - The planted settling fault is the C7 drivers instanced with the C0
        width (time constant about 120 ns). The half-length line is run once
        and its residue recorded.
-     - Fault ``c7_driver_c0_width`` on ``msb_settling`` at slow, once that row
-       is met (listed in ``signoff/pending`` until then).
+     - Fault ``c7_driver_c0_width`` on ``msb_settling`` at slow. On the
+       schematic the row gives 0.014 LSB clean and 5.5 LSB under the fault
+       (``signoff sim`` of ``settle`` at slow).
    * - 2
      - Exchanging two units of C7 and C5 in the layout still matches in LVS,
        because netgen merges parallel capacitors and compares within 1%.
@@ -58,7 +59,8 @@ there is none, and the test or run that covers it.
      - The discharge path has a series device gated from vdd and the
        boosted-node PMOS have their wells on that node. Only the switch's gate
        to bulk with its channel formed is accepted.
-     - ``sampler_stress`` at fast, vin from -0.1 to 1.1 V.
+     - ``sampler_stress`` at every corner, vin from -0.1 to 1.1 V, row
+       ``sampler_stress`` at most 1.6 V.
    * - 6
      - Read literally, the conversion text repeated the first comparison and
        switched the wrong side, giving 768 instead of 812 for +300.5 LSB.
@@ -75,7 +77,8 @@ there is none, and the test or run that covers it.
      - moderate
      - ``settle`` runs both DACs, both driver sets, the comparator and the
        clock generator and steps the MSB in each direction.
-     - ``settle`` at slow prints both directions.
+     - ``settle`` prints both directions. At slow on the schematic they are
+       0.013 LSB (up) and 0.014 LSB (down).
    * - 8
      - The noise budget's own terms give 59.4 dB, not 61 dB.
      - moderate

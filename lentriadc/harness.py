@@ -7,10 +7,18 @@ THRESHOLD_SHARE = 0.5
 
 RECORDED = ["clks", "eoc", "compclk"] + [f"code{bit}" for bit in range(BITS)]
 
+# kept for reading one conversion by eye, with one bottom plate of the P side's C7
+INSIDE = ["top_p", "top_n", "ready", "decision", "c7"]
+
 PROBES = {
     "compclk": "v(xadc.xcore.compclk)",
     "clks": "v(clks)",
     "eoc": "v(eoc)",
+    "top_p": "v(xadc.xcore.top_p)",
+    "top_n": "v(xadc.xcore.top_n)",
+    "ready": "v(xadc.ready)",
+    "decision": "v(xadc.decision)",
+    "c7": "v(xadc.xcore.xdacp.c7)",
 }
 
 
@@ -118,7 +126,7 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
         "* driver nodes that float while both their devices are off stop the transient without a shunt",
         ".option method=gear reltol=1e-4 noopiter rshunt=1e12",
         f".tran 1n {stop:.6g}",
-        ".save " + " ".join(probe(name) for name in RECORDED),
+        ".save " + " ".join(probe(name) for name in RECORDED + INSIDE),
     ]
     if measures:
         lines.append(measures.rstrip())
@@ -127,7 +135,7 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata {record} " + " ".join(probe(name) for name in RECORDED),
+        f"wrdata {record} " + " ".join(probe(name) for name in RECORDED + INSIDE),
     ]
     if control:
         lines.append(control.rstrip())
