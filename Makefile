@@ -3,7 +3,7 @@ CONFIG := signoff/lentriadc.toml
 LOGIC := build/logic
 CORNER ?= tt
 
-.PHONY: all logic levels test pytest rtl-test signoff sizing array benches clean
+.PHONY: all logic levels figure test pytest rtl-test signoff sizing array benches clean
 
 all: levels
 
@@ -29,6 +29,10 @@ benches/ripple.sp benches/power.sp: scripts/gen_benches.py lentriadc/harness.py
 
 levels: logic
 	signoff sim $(CONFIG) levels --corner $(CORNER)
+
+# one conversion of the last typical levels run, for the design notes
+figure:
+	$(PYTHON) scripts/plot_conversion.py build/signoff/lentriadc.sim.levels/spec/levels/tt/waves.txt 4 doc/figures/conversion_tt.png
 
 rtl-test:
 	mkdir -p build/rtl

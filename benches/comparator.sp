@@ -23,6 +23,12 @@ rbotn botns botn 50
 xarrayp inp botp cap_cmim w=36u l=36u
 xarrayn inn botn cap_cmim w=36u l=36u
 
+* wire: top-plate route as in the array, bottom-plate strips and leads lumped
+cwirep inp 0 18f
+cwiren inn 0 18f
+cplatep botp 0 140f
+cplaten botn 0 140f
+
 * top plates float, set only at dc to the start of the pass. input leakage at fast lifts them by about
 * 1 mV on 100 mohm (10 mV on 1 gohm moved the offset by 0.26 mV), and the decision pass corrects its
 * level by the differential shift that the fine pass saw.
@@ -42,7 +48,9 @@ xdut inp inn clk outp outn vdd 0 comparator
 .include ../spice/clockgen.spice
 xload outp outn respb resnb vddl 0 clockgen_resolve
 
-.option method=gear reltol=1e-4 noopiter
+* vntol at 10 uV: with the default, newton stalled on the bottom-plate node once a regeneration had cut
+* the step to near zero, stopping about one run in thirty
+.option method=gear reltol=1e-4 noopiter vntol=1e-5
 .save v(clk) v(outp) v(outn) v(inp) v(inn) i(vsup) i(vclk)
 .control
 let th = vsupply/2
@@ -62,6 +70,11 @@ repeat 4
   alter vhalf = $halfspan
   tran 50p 270n 0 1n
   set tranplot = $curplot
+  let tlast = time[length(time)-1]
+  if tlast lt 269e-9
+    echo "search pass $pass stopped early"
+    break
+  end
   let vdiff = v(inp) - v(inn)
   let vout = v(outp)
   linearize vdiff vout
@@ -152,6 +165,11 @@ if $found > 0.5
   alter vhalf = 0
   alter vjump = $&jump_dec
   tran 50p 50n 0 1n
+  let tlast = time[length(time)-1]
+  if tlast lt 49e-9
+    echo "decision pass stopped early"
+    quit 1
+  end
   let offset = $estimate
   let vdiff = v(inp) - v(inn)
   let tsp = tstart - 150e-12 + period

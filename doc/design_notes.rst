@@ -56,3 +56,10 @@ Settle record too short
    The settle deck stopped at 1480 ns, but its second measure reads 200 ns
    after the second conversion's first comparator edge, at 1484 ns at slow.
    The deck now runs to 1500 ns.
+
+Power figures lost after a finished run
+   The first power run finished its 9 us transient and printed the three
+   supply currents, but every power figure failed. Measures written as
+   ``.meas`` lines in the deck are printed by ngspice but are not vectors
+   that the ``.control`` section can use after ``run``. The measures are now
+   ``meas`` commands inside the ``.control`` section.

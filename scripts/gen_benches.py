@@ -25,11 +25,11 @@ def power():
         ".csparam vsupply={vdd}",
         ".csparam vreference={vref}",
         ".csparam vcommon={vcm}",
-        f".meas tran supply_current avg i(vsupply) from={start:g} to={stop:g}",
-        f".meas tran reference_current avg i(vrefsource) from={start:g} to={stop:g}",
-        f".meas tran common_current avg i(vcmsource) from={start:g} to={stop:g}",
     ])
     control = "\n".join([
+        f"meas tran supply_current avg i(vsupply) from={start:g} to={stop:g}",
+        f"meas tran reference_current avg i(vrefsource) from={start:g} to={stop:g}",
+        f"meas tran common_current avg i(vcmsource) from={start:g} to={stop:g}",
         "let analog = -1e6 * vsupply * supply_current",
         "let reference = -1e6 * vreference * reference_current",
         "let common = -1e6 * vcommon * common_current",
