@@ -26,6 +26,28 @@ Code captured on eoc lost its last bit
    falling edge. The logic bench reads the code at the rising eoc of every
    conversion.
 
+One conversion at typical
+-------------------------
+
+The record of the typical ``levels`` run (schematic, ``signoff sim`` of
+``levels`` at tt, fifth period, the level for code 448, -121.8 mV
+differential) was read for one whole conversion. The plot is
+``doc/figures/conversion_tt.png``, made by ``make figure``.
+
+The first comparator clock rises 1.2 ns after clks falls and ready follows
+1.8 ns later with decision low, since top_p sampled below top_n. About 1 ns
+after ready the P side's C7 bottom plate leaves Vcm for Vref and the N side's
+for ground, and the difference of the top plates moves from -122 mV to
++369 mV, one 491 mV step (256 LSB at a gain of 0.982). Each later step halves
+it, and the difference after the fourth decision is 1.1 mV. Comparator clocks
+follow one another every 23.8 to 24.1 ns, ten in all, the last at 216 ns, and
+eoc rises at 221 ns on the falling tenth ready, 529 ns before clks rises
+again. The decisions 0, 1, 1, 1, 0, 0, 0, 0, 0, 0 give code 448. The top
+plates show short kicks of up to 30 mV at the comparator's reset and the
+bottom plates' switching, which have died out well before the next compclk,
+and both plates end near 0.496 V, so the comparator's input common mode stays
+at Vcm as tri-level switching intends.
+
 Simulation
 ----------
 
