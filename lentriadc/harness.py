@@ -22,6 +22,16 @@ PROBES = {
 }
 
 
+REFERENCES = [
+    "vrefsource ref_source 0 {vref}",
+    "rref ref_source ref_feed 20",
+    "lref ref_feed vref 1n",
+    "vcmsource cm_source 0 {vcm}",
+    "rcm cm_source cm_feed 20",
+    "lcm cm_feed vcm 1n",
+]
+
+
 def probe(name):
     return PROBES.get(name, f"v({name})")
 
@@ -96,12 +106,7 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
     lines += [
         "",
         "* references through their source impedance",
-        "vrefsource ref_source 0 {vref}",
-        "rref ref_source ref_feed 20",
-        "lref ref_feed vref 1n",
-        "vcmsource cm_source 0 {vcm}",
-        "rcm cm_source cm_feed 20",
-        "lcm cm_feed vcm 1n",
+        *REFERENCES,
         "",
         "* inputs and clocks",
         input_sources(levels).rstrip(),
