@@ -55,10 +55,11 @@ xdacp top_p cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upp7 0 0 0 0 0 0 0 0 vref vcm v
 xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm vdd 0 dac
 
 * the direct newton step of the operating point fails on the closed loop at slow, and stacked
-* driver nodes that float while both their devices are off stop the transient without a shunt
+* driver nodes that float while both their devices are off stop the transient without a shunt.
+* the step is held to 0.1 ns, since larger gear steps still stopped one run at the reference line
 .option method=gear reltol=1e-4 noopiter rshunt=1e12
 .save v(top_p) v(top_n) v(ready) v(compclk) v(cmb7)
-.tran 1n 1500n
+.tran 1n 1500n 0 0.1n
 
 .control
 run

@@ -48,6 +48,36 @@ bottom plates' switching, which have died out well before the next compclk,
 and both plates end near 0.496 V, so the comparator's input common mode stays
 at Vcm as tri-level switching intends.
 
+Recorded one-off runs
+---------------------
+
+Each of these ran once on a patched copy of the tree, with ``signoff sim``
+of one bench at one corner, on the schematic. None of them is part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in the copy
+     - Bench and corner
+     - Result
+   * - none (reference)
+     - ``settle`` at slow
+     - msb_error 0.013 LSB up, 0.014 LSB down, settle delay 29.4 ns
+   * - settle timer resistor at half length (135 um)
+     - ``settle`` at slow, step held to 0.1 ns
+     - msb_error 0.014 LSB, so the settling margin is large and a shorter
+       delay line could never fail the row
+   * - C7 drivers with the C0 width (the planted fault)
+     - ``settle`` at slow
+     - msb_error 5.5 LSB up, 5.4 LSB down
+   * - C7 output PMOS at half width, both sides
+     - ``settle`` at slow
+     - msb_error 0.027 LSB up, 0.021 LSB down
+
+Both directions rose with the half-width PMOS. Each MSB step drives one side
+to Vref and the other to ground, so a weak Vref switch slows both directions,
+and the figure cannot single out the Vref direction as the plan expected.
+
 Simulation
 ----------
 
@@ -85,3 +115,11 @@ Power figures lost after a finished run
    ``.meas`` lines in the deck are printed by ngspice but are not vectors
    that the ``.control`` section can use after ``run``. The measures are now
    ``meas`` commands inside the ``.control`` section.
+
+Settle deck stopped again with a shorter settle delay
+   With the settle timer's resistor at half length (a one-off run of the
+   settle deck at slow) the transient stopped at the reference line once
+   more, shunt and all. Holding the time step to at most 0.1 ns, a tighter
+   truncation-error tolerance (``trtol=1``) and trapezoidal integration each
+   let it finish. The settle deck now holds its step to 0.1 ns, which costs
+   about twice the time of the free run.
