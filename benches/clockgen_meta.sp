@@ -41,11 +41,12 @@ xeoc eoc q3 q1 vddl 0 sg13g2_and2_1
 .control
 let th = vsupply/2
 
-* inputs of +-0.001 lsb, then exactly zero; one conversion each, through the next track phase
+* inputs of +-0.001 lsb and then exactly zero, one conversion each up to the next track phase
 set unresolved = 0
 set errors = 0
 set setup_min = 1
 set hold_min = 1
+set split_min = 10
 set case = tiny
 repeat 2
   tran 100p 800n 0 500p
@@ -83,7 +84,11 @@ repeat 2
     if trdy - tck > slowest
       let slowest = trdy - tck
     end
-    if abs(vp - vn) < th
+    let split = abs(vp - vn)
+    if split < $split_min
+      set split_min = $&split
+    end
+    if split < th
       let unresolved = $unresolved + 1
       set unresolved = $&unresolved
     end
@@ -135,6 +140,7 @@ end
 let decision_setup_ns = $setup_min*1e9
 let decision_hold_ns = $hold_min*1e9
 echo "unresolved_ready = $unresolved"
+echo "output_split_min_v = $split_min"
 echo "decision_errors = $errors"
 echo "decision_setup_ns = $&decision_setup_ns"
 echo "decision_hold_ns = $&decision_hold_ns"

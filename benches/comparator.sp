@@ -9,8 +9,8 @@ comparator offset, decision time and energy
 vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 
-* bottom-plate stimulus: a ramp over each search pass, a step between the two decision-time cycles.
-* both bend in the reset phase, since a bend on a clock edge stalled the time step.
+* bottom-plate stimulus: a ramp over each search pass, a step between the two decision-time cycles,
+* both bending in a reset phase away from the decisions
 vramp ramp 0 pwl(0 0 {tstart-period/4} 0 {tstart+23.75*period} 1)
 vstep step 0 pwl(0 0 {tstart+1.5*period+1n} 0 {tstart+1.5*period+2n} 1)
 vcentre centre 0 0
@@ -41,6 +41,11 @@ rbiasn inn biasn 100meg
 vclk clks 0 pulse(0 {vdd} {tstart-50p} 100p 100p {period/2-100p} {period})
 rclk clks clk 50
 
+* time-step marks from 0.15 to 0.45 ns after each rising edge. without them the step grew to about 0.1 ns
+* by the start of regeneration, and newton then failed down to the smallest step in about one run in thirty.
+vmark mark 0 pulse(0 1 {tstart+150p} 100p 100p 100p {period})
+rmark mark 0 1k
+
 xdut inp inn clk outp outn vdd 0 comparator
 
 * next stage: the clock generator's resolved-decision detection, the only part that outp and outn reach.
@@ -48,9 +53,7 @@ xdut inp inn clk outp outn vdd 0 comparator
 .include ../spice/clockgen.spice
 xload outp outn respb resnb vddl 0 clockgen_resolve
 
-* vntol at 10 uV: with the default, newton stalled on the bottom-plate node once a regeneration had cut
-* the step to near zero, stopping about one run in thirty
-.option method=gear reltol=1e-4 noopiter vntol=1e-5
+.option method=gear reltol=1e-4 noopiter
 .save v(clk) v(outp) v(outn) v(inp) v(inn) i(vsup) i(vclk)
 .control
 let th = vsupply/2
@@ -209,6 +212,5 @@ if $found > 0.5
   echo "kickback_diff_uv = $&kick_diff_uv"
   echo "kickback_cm_mv = $&kick_cm_mv"
 end
-rusage totaltime
 .endc
 .end

@@ -29,7 +29,25 @@ Verilator. Every block is still a schematic: no part is drawn yet.
 Figures from the schematic (transistors, with junction areas and estimated
 wire loads), by `signoff sim signoff/lentriadc.toml BENCH --corner CORNER`.
 
-RESULTS_TABLE
+| Figure | tt | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| worst distance from the best-fit line, 8 levels (LSB) | 0.58 | 0.42 | 0.43 | 1.5 at tt, 3 at every corner | levels |
+| gain error before trim (%) | -1.71 | -1.49 | -1.81 | reported | levels |
+| offset error before trim (LSB) | -0.12 | 0.00 | 0.00 | reported | levels |
+| top-plate gain a = Carray/(Carray + Cp) | 0.982 | 0.984 | 0.980 | at least 0.97 | levels |
+| time from eoc to the next sampling edge (ns) | 529 | 450 | 575 | at least 50 | levels |
+| comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels |
+| MSB settling error at the next comparison (LSB) | 0.012 | 0.014 | 0.011 | 0.5 at slow | settle |
+| mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple |
+| analog power at 1 MS/s (uW) | 11.2 | | | | power |
+| power drawn from Vref and Vcm (uW) | 1.11 | | | | power |
+| sampler on-resistance, 0 to 1.0 V (ohm) | 131 | 191 | 115 | 200 at slow | sampler |
+| sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler |
+| sampler hold pedestal spread (LSB) | 0.78 | 0.73 | 0.83 | 1 | sampler |
+| worst sampler terminal-pair voltage (V) | 1.52 | 1.58 | 1.49 | 1.6 | sampler_stress |
+COMPARATOR_ROWS
+The power total of the specification (at most 60 uW) adds the routed
+logic's estimate, which comes with the flow, so that row is still open.
 
 The full list of figures that are not met yet, or not built yet, is
 `signoff/pending`.
