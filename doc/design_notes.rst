@@ -26,6 +26,59 @@ Code captured on eoc lost its last bit
    falling edge. The logic bench reads the code at the rising eoc of every
    conversion.
 
+Comparator and clock generator
+------------------------------
+
+Clock generator bench stopped at slow
+   At slow the clock generator bench failed its operating point and printed
+   zeros. The deck lacked ``noopiter``, which the closed latch loops need, as
+   the other decks do.
+
+Comparator offset search too slow for CI
+   The first offset search took about 160 CPU seconds a sample, so thirty
+   samples at three corners came to four CPU hours. It stepped at most 10 ps
+   over 1050 ns, and the whole clock generator as load cost seven times the
+   comparator at every step. The search is now a coarse pass of 2 mV steps
+   and a fine pass of 0.1 mV steps of 25 cycles each with a 1 ns step limit,
+   and the load is ``clockgen_resolve``, the only part of the clock generator
+   that outp and outn reach. A sample costs 9 to 10 CPU seconds, and the
+   decision time at tt moved from 0.618 ns to 0.619 ns with the smaller load.
+
+Fine search window missed the offset at fast
+   One sample at fast fell outside the fine window. Input leakage of about
+   10 pA through the 1 Gohm bias resistors lifted the top plates by about
+   10 mV, and the offset moves by about 3% of that common-mode shift. The
+   bias resistors are now 100 Mohm, the search retries once from the window
+   edge, and the level of the decision-time pass is corrected by the measured
+   shift.
+
+Transient stopped 0.3 ns after a comparator clock edge
+   One or two runs in thirty stopped with "timestep too small" on the
+   bottom plate, 0.31 to 0.35 ns after a rising clock edge, where the step
+   had grown to about 110 ps just as regeneration began. Moving the ramp's
+   corners, wire capacitors, a 5 ohm route resistor and ``vntol`` did not
+   cure it. A source with corners 0.15 to 0.45 ns after each clock edge now
+   marks those instants as time points, at no extra cost, and 150 further
+   runs finished.
+
+Noise bandwidth cut short
+   A decade sweep in ngspice stops on its last grid point, so the noise
+   integral ended at 1 GHz instead of the integration window's bandwidth
+   (1.07 GHz at tt). The sweep now starts four decades below that bandwidth,
+   which raised the estimate from 0.095 to 0.098 LSB at tt.
+
+Offset against the stretch row
+   The offset sigma is 4.07 mV at tt against the 1.953 mV stretch row. With
+   mismatch switched off device by device (30 samples each at tt) the input
+   pair alone gives 2.77 mV, the hold pair 1.56 mV and the latch 1.68 mV.
+   The input pair would need about 3.4 times its gate area, about 32 fF on
+   each top plate in reset, which takes Cp close to its 60 fF budget. A
+   larger latch and hold pair brought the sigma to 3.23 mV but raised the
+   decision time from 0.63 to 1.0 ns and the energy from 360 to 512 fJ, past
+   the comparator's 4 uW budget. The sizes are unchanged. The offset shows
+   only as the converter's offset error, and the foreground calibration of
+   later work is the route to the stretch row.
+
 One conversion at typical
 -------------------------
 

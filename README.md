@@ -45,7 +45,14 @@ wire loads), by `signoff sim signoff/lentriadc.toml BENCH --corner CORNER`.
 | sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler |
 | sampler hold pedestal spread (LSB) | 0.78 | 0.73 | 0.83 | 1 | sampler |
 | worst sampler terminal-pair voltage (V) | 1.52 | 1.58 | 1.49 | 1.6 | sampler_stress |
-COMPARATOR_ROWS
+| comparator decision at 0.5 LSB (ns) | 0.65 | 0.85 | 0.55 | 3 | comparator |
+| comparator offset sigma, 30 samples (mV) | 4.07 | 3.75 | 4.55 | 1.953 (stretch) | comparator |
+| comparator noise, estimate from .noise (LSB rms) | 0.098 | 0.082 | 0.112 | 0.15 | comparator_noise |
+| settle delay, ready to next comparison (ns) | 22.0 | 29.5 | 17.5 | 20 to 30 at slow | clockgen |
+| ten bits after clks falls (ns) | 221 | 299 | 175 | 400 | clockgen |
+| decision valid ahead of ready (ns) | 1.06 | 1.53 | 0.81 | 0.3 | clockgen |
+| clock generator energy per bit (pJ) | 0.50 | 0.38 | 0.75 | 1 | clockgen |
+| ready on an unresolved decision, inputs of 0 and 0.001 LSB | 0 | 0 | 0 | 0 | clockgen_meta |
 The power total of the specification (at most 60 uW) adds the routed
 logic's estimate, which comes with the flow, so that row is still open.
 
