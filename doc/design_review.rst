@@ -116,8 +116,10 @@ there is none, and the test or run that covers it.
      - ``ready`` trips only when one output has passed well beyond the latch's
        metastable level and the other has not. Each decision is stored in one
        flop that drives both its code bit and its dir bit.
-     - The clock generator bench at an input of 0 and 2 uV (no ready on an
-       unresolved decision). ``logic`` checks code and dir together.
+     - ``clockgen_meta`` at every corner with inputs of 0 and 0.001 LSB,
+       rows ``metastable_ready`` and ``metastable_decision`` (no ready on an
+       unresolved output, no decision error). ``logic`` checks code and dir
+       together.
    * - R2-2
      - After ready rises the comparator resets and outp falls within a few
        tenths of a nanosecond, so flops behind a clock tree can capture the
@@ -126,8 +128,9 @@ there is none, and the test or run that covers it.
      - An SR latch in the clock generator holds ``decision`` from before
        ready rises until the next comparison resolves. Its measured arrival
        relative to ready goes into the SDC with the flow.
-     - The clock generator bench prints ``decision_setup_ns``. The SDC part
-       comes with the flow (listed).
+     - Rows ``decision_setup`` (at least 0.3 ns) and ``decision_hold`` (at
+       least 1.5 ns, measured 17.5 to 29.4 ns). The SDC part comes with the
+       flow and is listed as ``decision_arrival_sdc``.
    * - R2-3
      - With top-plate sampling the full scale is a Vref, so a 2 Vpp input
        clips by about 16 LSB at each peak for a = 0.97, limiting SNDR to about
