@@ -20,7 +20,7 @@ $(LOGIC)/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv
 array: spice/dac_unit_array.spice
 
 spice/dac_unit_array.spice: scripts/gen_dac_array.py
-	$(PYTHON) scripts/gen_dac_array.py > $@
+	$(PYTHON) scripts/gen_dac_array.py
 
 benches: benches/ripple.sp benches/power.sp
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write spice/dac_unit_array.spice, one side of the capacitive DAC."""
 
+import sys
 from pathlib import Path
 
 BITS = [("c7", 128), ("c6", 64), ("c5", 32), ("c4", 16), ("c3", 8),
@@ -44,6 +45,10 @@ def netlist():
 def main():
     root = Path(__file__).resolve().parent.parent
     target = root / "spice" / "dac_unit_array.spice"
+    if len(sys.argv) == 3 and sys.argv[1] == "--out":
+        target = Path(sys.argv[2])
+    elif len(sys.argv) != 1:
+        sys.exit("usage: gen_dac_array.py [--out FILE]")
     target.write_text(netlist())
 
 
