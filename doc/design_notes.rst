@@ -131,6 +131,17 @@ Both directions rose with the half-width PMOS. Each MSB step drives one side
 to Vref and the other to ground, so a weak Vref switch slows both directions,
 and the figure cannot single out the Vref direction as the plan expected.
 
+Run times
+---------
+
+On this machine's 8 cores, one ``levels`` run at slow alone took 19 min 38 s
+of wall time (``signoff sim`` of ``levels`` at slow, gain deck and nine
+conversions), against 18 min 26 s at tt and 17 min 58 s at fast. A ``ripple``
+run takes 17 to 20 min and a ``power`` run about 18 min. The whole
+``.ci/run`` on a clean clone, with ``signoff run`` of the whole configuration,
+took 19 min 27 s of wall time and 120 CPU minutes: the spec check 947 s and
+the two planted faults 206 s. Each long bench has ``minutes = 40``.
+
 Simulation
 ----------
 

@@ -98,7 +98,8 @@ there is none, and the test or run that covers it.
      - The model-moving fault aims at ``sndr_slow`` (10 runs). Each model
        sample simulates only what mismatch moves. ``minutes`` is set on the
        long benches.
-     - The timed ``levels`` run at slow and whole ``signoff run`` in
+     - ``levels`` at slow took 19 min 38 s alone, and the whole ``.ci/run``
+       with ``signoff run`` 19 min 27 s on 8 cores (120 CPU minutes), both in
        ``doc/design_notes.rst``.
    * - 11
      - A planted fault in the schematic of the DAC array stops working once

@@ -26,8 +26,12 @@ Verilator. Every block is still a schematic: no part is drawn yet.
 
 ## Results
 
-Figures from the schematic (transistors, with junction areas and estimated
-wire loads), by `signoff sim signoff/lentriadc.toml BENCH --corner CORNER`.
+Every figure below comes from the schematic (transistors, with junction
+areas and estimated wire loads). The figures of rows that run at every corner
+are from one whole `signoff run signoff/lentriadc.toml` made by `.ci/run` on a
+clean clone. The MSB settling figures at tt and fast, and the power parts, are
+from `signoff sim signoff/lentriadc.toml BENCH --corner CORNER` on the same
+tree.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -45,7 +49,7 @@ wire loads), by `signoff sim signoff/lentriadc.toml BENCH --corner CORNER`.
 | sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler |
 | sampler hold pedestal spread (LSB) | 0.78 | 0.73 | 0.83 | 1 | sampler |
 | worst sampler terminal-pair voltage (V) | 1.52 | 1.58 | 1.49 | 1.6 | sampler_stress |
-| comparator decision at 0.5 LSB (ns) | 0.65 | 0.85 | 0.55 | 3 | comparator |
+| comparator decision at 0.5 LSB (ns) | 0.63 | 0.83 | 0.54 | 3 | comparator |
 | comparator offset sigma, 30 samples (mV) | 4.07 | 3.75 | 4.55 | 1.953 (stretch) | comparator |
 | comparator noise, estimate from .noise (LSB rms) | 0.098 | 0.082 | 0.112 | 0.15 | comparator_noise |
 | settle delay, ready to next comparison (ns) | 22.0 | 29.5 | 17.5 | 20 to 30 at slow | clockgen |
