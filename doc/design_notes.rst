@@ -79,6 +79,13 @@ Offset against the stretch row
    only as the converter's offset error, and the foreground calibration of
    later work is the route to the stretch row.
 
+Settle delay beside its upper limit
+   The first clock generator gave a settle delay of 29.45 ns at slow, 0.55 ns
+   inside the 30 ns limit, before the comparator, the clock generator and the
+   drivers carried their wire loads. With those loads the timer resistor is
+   now 250 um instead of 270 um, which gives 27.8 ns at slow, 20.7 ns at tt
+   and 16.4 ns at fast (``signoff sim`` of ``clockgen``).
+
 One conversion at typical
 -------------------------
 

@@ -27,6 +27,10 @@ xhighp highp hpb vdd vss sg13g2_inv_1
 xhighn highn hnb vdd vss sg13g2_inv_1
 xresp respb highp lown vdd vss sg13g2_nand2_1
 xresn resnb highn lowp vdd vss sg13g2_nand2_1
+
+* wire
+cwirerespb respb vss 1f
+cwireresnb resnb vss 1f
 .ends clockgen_resolve
 
 .subckt clockgen clks eoc outp outn compclk ready decision vdd vss
@@ -56,7 +60,8 @@ xwaitb waitb ready wait vdd vss sg13g2_nor2_1
 xwait wait done clks waitb vdd vss sg13g2_nor3_1
 
 * settle timer
-xtres wait timer vss rppd w=0.5u l=270u
+* sets the settle delay near 27 ns at slow, inside the 20 to 30 ns budget with the wire loads below
+xtres wait timer vss rppd w=0.5u l=250u
 xtcap timer vss cap_cmim w=11.5u l=11.5u
 xtclear timer waitb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * weak sense inverter, the timer ramp lasts tens of ns
@@ -73,4 +78,19 @@ xfsense clksd fslow vdd vss sg13g2_inv_1
 * comparator clock
 xenable enable clks clksd wait eoc vdd vss sg13g2_nor4_1
 xcompclk compclk enable vdd vss sg13g2_buf_2
+
+* wire: compclk runs to the comparator, ready and decision to the logic interface
+cwirecompclk compclk vss 6f
+cwireready ready vss 4f
+cwiredecision decision vss 4f
+cwireq q vss 1f
+cwireqb qb vss 1f
+cwirerslow rslow vss 1f
+cwiretimer timer vss 1f
+cwirefslow fslow vss 1f
+cwirewait wait vss 1f
+cwirewaitb waitb vss 1f
+cwiredone done vss 1f
+cwireenable enable vss 1f
+cwireclksd clksd vss 1f
 .ends clockgen

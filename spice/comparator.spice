@@ -15,6 +15,11 @@ xpren din clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 * integration capacitance
 xcip vss dip vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcin vss din vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* wire
+cwiredip dip vss 0.5f
+cwiredin din vss 0.5f
+cwiretail tail vss 0.5f
 .ends comparator_input
 
 .subckt comparator inp inn clk outp outn vdd vss
@@ -36,4 +41,10 @@ xlpp outp outn ltail vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 xlpn outn outp ltail vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xlnp outp outn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xlnn outn outp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* wire: outp and outn run to the clock generator's detectors
+cwireoutp outp vss 3f
+cwireoutn outn vss 3f
+cwireclkb clkb vss 0.5f
+cwireltail ltail vss 0.5f
 .ends comparator

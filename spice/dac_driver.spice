@@ -52,4 +52,12 @@ xnon2 ngate cmt vss vss sg13_lv_nmos w={w_norn} l=0.13u ng={fingers(w_norn)} ad=
 * output stage, pmos in its own well at vref
 xoutp bot pgate vref vref sg13_lv_pmos w={w_outp} l=0.13u ng={fingers(w_outp)} ad={area(w_outp)} as={area(w_outp)} pd={perim(w_outp)} ps={perim(w_outp)}
 xoutn bot ngate vss vss sg13_lv_nmos w={w_outn} l=0.13u ng={fingers(w_outn)} ad={area(w_outn)} as={area(w_outn)} pd={perim(w_outn)} ps={perim(w_outn)}
+
+* wire: cm and up arrive from the interface buffers beside the array, the bottom plate's lead is in the array
+cwirecm cm vss 3f
+cwireup up vss 3f
+cwirecmb cmb vss 1f
+cwirecmt cmt vss 1f
+cwirepgate pgate vss 1f
+cwirengate ngate vss 1f
 .ends dac_driver
