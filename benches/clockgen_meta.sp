@@ -129,10 +129,14 @@ repeat 2
   end
   let input_max_uv = inmax*1e6
   let slowest_ns = slowest*1e9
-  let bits_ns = (trdy - tclks)*1e9
   echo "input_max_uv_$case = $&input_max_uv"
   echo "slowest_bit_ns_$case = $&slowest_ns"
-  echo "bits_ns_$case = $&bits_ns"
+
+* an input of exactly 0 v can hold a noiseless comparator balanced until clks rises, with no ready
+  if nready > 0
+    let bits_ns = (trdy - tclks)*1e9
+    echo "bits_ns_$case = $&bits_ns"
+  end
   set case = zero
   alter vamp = 0
 end

@@ -86,6 +86,17 @@ Settle delay beside its upper limit
    now 250 um instead of 270 um, which gives 27.8 ns at slow, 20.7 ns at tt
    and 16.4 ns at fast (``signoff sim`` of ``clockgen``).
 
+Balanced comparator with no ready at an input of 0 V
+   After the wire loads went in, the metastability bench at tt stopped with
+   an error in its second case. With an input of exactly 0 V the noiseless
+   comparator stayed balanced through the whole conversion, so ready never
+   rose, which is the intended reaction to an unresolved output, and the
+   deck's figure for the ten bits had no tenth ready to measure from. The
+   deck now prints that figure only where ready rose. Thermal noise resolves
+   such a balance within a few nanoseconds in silicon. Were it to last until
+   clks rises, eoc would stay low for that conversion, and the output
+   register would keep the previous code.
+
 One conversion at typical
 -------------------------
 
