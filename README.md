@@ -98,7 +98,8 @@ On a fresh machine with the tools below, two commands do all the set-up:
     make test     # pytest, the RTL bench, and signoff run on each configuration in signoff/
 
 The project needs ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy
-and pytest, GNU make and patch, the IHP SG13G2 kit under `$PDK_ROOT`, and
+and pytest (and matplotlib for `make sizing` and `make figure`), GNU make and
+patch, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command installed on the machine. `signoff run` judges
 every row of the specification. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failure is on the pending list. `.ci/run` installs
