@@ -35,6 +35,8 @@ xclockinv clksb_int clks_int vdd 0 sg13g2_inv_4
 * samplers
 xsamplep vinp top_p clks_int clksb_int vdd 0 sampler
 xsamplen vinn top_n clks_int clksb_int vdd 0 sampler
+xtrackp c3source_p vinp vcm clks_int vdd 0 track_select
+xtrackn c3source_n vinn vcm clks_int vdd 0 track_select
 
 * comparison loop
 xcomparator top_p top_n compclk outp outn vdd 0 comparator
@@ -51,8 +53,8 @@ xdirbuf7 upn7 dir7 vdd 0 sg13g2_buf_1
 xdirinv7 upp7 upn7 vdd 0 sg13g2_inv_1
 
 * arrays; every other bit and the n side cl stay on vcm
-xdacp top_p cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upp7 0 0 0 0 0 0 0 0 vref vcm vdd 0 dac
-xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm vdd 0 dac
+xdacp top_p cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upp7 0 0 0 0 0 0 0 0 vref vcm c3source_p vdd 0 dac
+xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm c3source_n vdd 0 dac
 
 * the direct newton step of the operating point fails on the closed loop at slow, and stacked
 * driver nodes that float while both their devices are off stop the transient without a shunt.

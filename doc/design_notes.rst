@@ -97,6 +97,44 @@ Balanced comparator with no ready at an input of 0 V
    clks rises, eoc would stay low for that conversion, and the output
    register would keep the previous code.
 
+Input range
+-----------
+
+Full scale below 2 Vpp
+   With the input sampled on the top plates, the parasitic Cp attenuates
+   every DAC step by a = Carray/(Carray + Cp) but leaves the held signal
+   whole, so the full scale is a Vref. The gain deck of ``levels`` alone at
+   tt, on the converter before C3 tracked the input (schematic, one run of
+   that deck with a held input of 0.9 V differential), gave a = 0.98232 and
+   a held-signal gain of 0.9985, a full scale of 0.984 V against the 1.0 V
+   that a 2 Vpp differential input needs. The C3 bottom plates now track the
+   input during sampling through ``track_select`` and return to Vcm once the
+   sampling switches have opened, which scales the held signal by
+   1 - a 8/256 and gives a full scale of a Vref/(1 - a 8/256), at least Vref
+   for every a from 0.97 to 1. Row ``input_range`` holds it at 1.0 V or more,
+   and the outer levels sit at codes 8 and 1016.
+   The ``levels`` run at tt after the change (``signoff sim`` of ``levels``
+   at tt, schematic) gave a held-signal gain of 0.9678, a full scale of
+   1.015 V and a gain error of +1.50%, the eight codes at their mid-code
+   targets from 8 to 1016, and the MSB settling at slow stayed at 0.013 LSB
+   (``signoff sim`` of ``settle`` at slow).
+
+Held-signal gain read on an unbootstrapped track
+   The first held-signal measure gave 0.9828 and a full scale of 0.9995 V.
+   The gain deck's only track came before any hold, so the samplers' boost
+   capacitors had never charged and the side at 0.95 V did not track. The
+   deck now holds once from 50 to 100 ns before the measured track.
+
+First comparison with C3 still moving
+   The first comparison comes about 1 ns after clks falls, while C3 is still
+   on its way to Vcm (within 1 mV after 2.3 ns at slow, in the gate's own
+   run). The delay was kept: the C3 step is proportional to the held signal
+   and has its sign, so an unsettled C3 only scales the comparator's input
+   and cannot change the first decision. The comparator offset shifts that
+   decision's threshold by at most 8/256 of the offset, about 0.06 LSB at
+   4 mV. C3 has settled long before the second comparison, at least 20 ns
+   later.
+
 One conversion at typical
 -------------------------
 

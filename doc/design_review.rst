@@ -137,11 +137,13 @@ there is none, and the test or run that covers it.
        clips by about 16 LSB at each peak for a = 0.97, limiting SNDR to about
        39 dB.
      - serious
-     - Not built yet. The planned fix lets the C3 bottom plates track the
-       input during sampling and return to Vcm before the first comparison,
-       which attenuates the signal as much as Cp attenuates the DAC while Cp
-       stays below C3 (3.1%).
-     - Listed in ``signoff/pending`` as ``input_range_2vpp``.
+     - The C3 bottom plates track the input during sampling through
+       ``track_select`` and return to Vcm once the sampling switches have
+       opened, which scales the held signal by 1 - a 8/256, as Cp scales the
+       DAC steps while Cp stays below C3 (3.1%). The full scale is
+       a Vref/(1 - a 8/256).
+     - Row ``input_range`` (full scale at least 1.0 V) at every corner in
+       ``levels``, whose outer levels sit at codes 8 and 1016.
    * - R2-4
      - The tenth ready edge stored code[0] and raised eoc together, so a user
        registering the code on eoc could miss code[0], and the next track

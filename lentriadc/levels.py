@@ -1,8 +1,10 @@
 """Levels bench: the whole converter on transistors converts 8 DC levels at mid-code.
 
 Run by signoff as a command bench at each corner. A short deck first measures the
-top-plate gain a = Carray/(Carray + Cp) with the sampler and comparator attached,
-so the levels can sit at mid-code across the measured full scale.
+top-plate gain a = Carray/(Carray + Cp) of the DAC steps and the gain of the held
+signal, with the sampler, the C3 tracking and the comparator attached. The full scale
+is their ratio times vref, and the levels sit at mid-code across it, the outer two at
+codes 8 and 1016, so that they span 2 Vpp whenever the full scale does.
 """
 
 import math
@@ -13,11 +15,13 @@ from . import harness, linearity, waves
 from .run import SimulationError, environment, figure, ngspice
 
 ARRAY_CAPACITANCE = 256 * 7.61e-15
-LEVEL_CODES = (64, 192, 320, 448, 576, 704, 832, 960)
+LEVEL_CODES = (8, 152, 296, 440, 584, 728, 872, 1016)
+# differential input held in the gain deck, each side 0.45 V from vcm
+HELD_INPUT = 0.9
 
 
 def gain_deck(root, includes):
-    """All bottom plates leave vcm after track, P side to ground and N side to vref."""
+    """A differential input is held, then all bottom plates leave vcm, P side to ground and N side to vref."""
     low = "PWL(0 {vdd} 300n {vdd} 300.1n 0)"
     bits = range(8, -1, -1)
     lines = ["top-plate gain of the converter"]
@@ -27,11 +31,14 @@ def gain_deck(root, includes):
         f".include {root}/spice/adc_core.spice",
         "vsupply vdd 0 {vdd}",
         *harness.REFERENCES,
-        "vinputp input_p 0 {vcm}",
-        "vinputn input_n 0 {vcm}",
+        f"vinputp input_p 0 {{vcm+{HELD_INPUT / 2}}}",
+        f"vinputn input_n 0 {{vcm-{HELD_INPUT / 2}}}",
         "rinputp input_p vinp 50",
         "rinputn input_n vinn 50",
-        "vclock clock_source 0 PWL(0 {vdd} 250n {vdd} 250.1n 0)",
+        "* a first hold from 50 to 100 ns charges the boost capacitors, so the track before",
+        "* 250 ns is bootstrapped; the run starts in track, as floating top plates stop the",
+        "* operating point",
+        "vclock clock_source 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 250n {vdd} 250.1n 0)",
         "rclock clock_source clks 50",
         "* eoc held high keeps the comparator in reset",
         "veoc eoc 0 {vdd}",
@@ -81,8 +88,12 @@ def main():
     gain = -step / (vcm + (vref - vcm) * 255 / 256)
     if not 0.5 < gain < 1.1:
         raise SimulationError(f"top-plate gain {gain:.4f} is not plausible")
+    held = (measured_value(log, "before_p") - measured_value(log, "before_n")) / HELD_INPUT
+    if not 0.5 < held < 1.1:
+        raise SimulationError(f"held-signal gain {held:.4f} is not plausible")
+    full_scale = gain / held
 
-    levels = linearity.mid_code_levels(vref, gain, LEVEL_CODES)
+    levels = linearity.mid_code_levels(vref, full_scale, LEVEL_CODES)
     ngspice(harness.deck("levels of the whole converter", [0.0] + levels, root,
                          includes=includes), folder, "levels")
     columns = waves.read_wrdata(folder / "waves.txt", harness.RECORDED)
@@ -102,6 +113,8 @@ def main():
     figure("comparisons_min", min(item.comparisons for item in found))
     figure("comparisons_max", max(item.comparisons for item in found))
     figure("top_plate_gain", gain)
+    figure("held_signal_gain", held)
+    figure("full_scale_v", full_scale * vref)
     figure("cp_ff", linearity.top_plate_parasitic(gain, ARRAY_CAPACITANCE) * 1e15)
     for number, item in enumerate(found):
         figure(f"code_{number}", item.code)

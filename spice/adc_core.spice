@@ -8,6 +8,10 @@ xclockinv clksb_int clks_int vdd vss sg13g2_inv_4
 xsamplep vinp top_p clks_int clksb_int vdd vss sampler
 xsamplen vinn top_n clks_int clksb_int vdd vss sampler
 
+* C3 bottom plates track the inputs, so the held signal is scaled as the DAC steps are
+xtrackp c3source_p vinp vcm clks_int vdd vss track_select
+xtrackn c3source_n vinn vcm clks_int vdd vss track_select
+
 * bottom-plate controls
 xcmbuf8 cmb8 cm8 vdd vss sg13g2_buf_2
 xcmbuf7 cmb7 cm7 vdd vss sg13g2_buf_2
@@ -38,8 +42,8 @@ xdirinv1 upp1 upn1 vdd vss sg13g2_inv_1
 xdirinv0 upp0 upn0 vdd vss sg13g2_inv_1
 
 * the N side CL stays on vcm for the whole conversion
-xdacp top_p cmb7 cmb6 cmb5 cmb4 cmb3 cmb2 cmb1 cmb0 cmb8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0 upp8 vref vcm vdd vss dac
-xdacn top_n cmb7 cmb6 cmb5 cmb4 cmb3 cmb2 cmb1 cmb0 vdd upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0 vss vref vcm vdd vss dac
+xdacp top_p cmb7 cmb6 cmb5 cmb4 cmb3 cmb2 cmb1 cmb0 cmb8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0 upp8 vref vcm c3source_p vdd vss dac
+xdacn top_n cmb7 cmb6 cmb5 cmb4 cmb3 cmb2 cmb1 cmb0 vdd upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0 vss vref vcm c3source_n vdd vss dac
 
 * comparison loop
 xcomparator top_p top_n compclk outp outn vdd vss comparator

@@ -1,0 +1,60 @@
+* source of the C3 bottom plates, one side: the input in track, vcm in conversion
+*
+* With top-plate sampling the DAC steps reach the comparator attenuated by a = Carray/(Carray + Cp)
+* while the sampled signal is not, so the full scale would be a*vref and a 2 Vpp input would clip.
+* C3 (8 of 256 units) tracks the input on its bottom plates as well as its top plate; when the
+* sampling switch has opened, its bottom plates go to vcm, which scales the held signal by
+* 1 - a*8/256. The full scale becomes a*vref/(1 - a*8/256), at least vref for every a from 0.97 to 1.
+* out drives the vcm port of the C3 driver, whose vcm gate is on from track until the fifth decision.
+
+.subckt track_select out vin vcm clks vdd vss
+
+* odd finger count of at most 8 um each, areas and perimeters by the kit convention
+.func fingers(w) {2*ceil(w/8u-1e-3)-1}
+.func area(w) {w/fingers(w)*(0.34u+(fingers(w)-1)/2*0.38u)}
+.func perim(w) {2*(w/fingers(w)*((fingers(w)-1)/2+1)+0.34u+(fingers(w)-1)/2*0.38u)}
+
+* input gate, on in track. It opens after the sampling switch, so its charge lands on a bottom
+* plate whose top is already floating and is then overwritten by vcm: no error in the sample.
+* with no bootstrap both devices are weak at mid-range: the gate's own sweep at slow gives
+* 183 ohm at 0 V, 11.1 kohm at 0.5 V (worst) and 374 ohm at 1.0 V, 0.7 ns on the 61 fF of C3
+* and this node, settled within 0.01 lsb in about 10 ns of the 250 ns track
+.param w_inn=4u
+* the pmos carries the top of the range, where the nmos has no overdrive
+.param w_inp=8u
+* vcm gate, on in conversion, in series with the C3 driver's own vcm gate. 1.98 kohm at slow
+* (own sweep, source at vcm): C3 reaches vcm within 1 mV in 2.3 ns at slow, long before the
+* second comparison, at least 20 ns after the first ready
+.param w_cmn=20u
+.param w_cmp=10u
+
+* delayed track: two long inverters put the input gate's opening after the sampling switch's
+* (the sampler gate falls within about 0.2 ns of clks) and the vcm gate's closing after that
+xd1n trk1b clks vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd1p trk1b clks vdd vdd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* fanout about 4 into the input gate's nmos and the next stage
+xd2n trk trk1b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xd2p trk trk1b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* complement for the input gate's pmos
+xtrkb trkb trk vdd vss sg13g2_inv_2
+
+* vcm gate only while clks and the delayed track are both low: break before make at both edges
+xcmgate cmb clks trk vdd vss sg13g2_or2_2
+xcm cmt cmb vdd vss sg13g2_inv_4
+
+* input gate
+xinn out trk vin vss sg13_lv_nmos w={w_inn} l=0.13u ng={fingers(w_inn)} ad={area(w_inn)} as={area(w_inn)} pd={perim(w_inn)} ps={perim(w_inn)}
+xinp out trkb vin vdd sg13_lv_pmos w={w_inp} l=0.13u ng={fingers(w_inp)} ad={area(w_inp)} as={area(w_inp)} pd={perim(w_inp)} ps={perim(w_inp)}
+
+* vcm gate
+xcmn out cmt vcm vss sg13_lv_nmos w={w_cmn} l=0.13u ng={fingers(w_cmn)} ad={area(w_cmn)} as={area(w_cmn)} pd={perim(w_cmn)} ps={perim(w_cmn)}
+xcmp out cmb vcm vdd sg13_lv_pmos w={w_cmp} l=0.13u ng={fingers(w_cmp)} ad={area(w_cmp)} as={area(w_cmp)} pd={perim(w_cmp)} ps={perim(w_cmp)}
+
+* wire: out runs to the C3 driver beside the array, vin from the input pin beside the sampler
+cwireout out vss 5f
+cwirevin vin vss 3f
+cwiretrk trk vss 1f
+cwiretrkb trkb vss 1f
+cwirecmb cmb vss 1f
+cwirecmt cmt vss 1f
+.ends track_select

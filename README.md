@@ -4,7 +4,10 @@ lentriadc is a 10-bit, 1 MS/s, fully differential asynchronous SAR ADC on IHP
 SG13G2 for the I or Q baseband path of a low-power radio. It samples the input
 on the top plates of two capacitive DACs with bootstrapped switches, resolves
 one bit per comparison with a double-tail comparator, and switches each DAC
-bottom plate between Vref, Vcm and ground (tri-level switching). A delay-line
+bottom plate between Vref, Vcm and ground (tri-level switching). The C3 bottom
+plates track the input with the top plates and return to Vcm once the sampling
+switches have opened, which scales the held signal as the top-plate parasitic
+scales the DAC steps, so the full scale covers 2 Vpp differential. A delay-line
 clock with ready detection paces the ten comparisons, so the only clock from
 outside is the 1 MHz sample clock. Each side holds 256 `cap_cmim` units of
 7.6 fF, a quarter of a conventional binary array.
@@ -17,6 +20,7 @@ outside is the 1 MHz sample clock. Each side holds 256 `cap_cmim` units of
                       dac_unit_array N, dac_driver x9
  clks -----> samplers, clockgen, sar_logic          vref, vcm --> drivers, decoupling
                                                     code[9:0], eoc <-- sar_logic output register
+ vinp, vinn --[track_select x2]--> each side's C3 driver, as its Vcm level: the input in track, Vcm after
 ```
 
 The converter is SPICE on the kit's sg13_lv devices, sized from the gm/ID and
