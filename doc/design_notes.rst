@@ -138,24 +138,26 @@ First comparison with C3 still moving
 One conversion at typical
 -------------------------
 
-The record of the typical ``levels`` run (schematic, ``signoff sim`` of
-``levels`` at tt, fifth period, the level for code 448, -121.8 mV
-differential) was read for one whole conversion. The plot is
-``doc/figures/conversion_tt.png``, made by ``make figure``.
+The record of the typical ``levels`` run after C3 began to track the input
+(schematic, ``signoff sim`` of ``levels`` at tt, fifth period, the level for
+code 440, -141.8 mV differential) was read for one whole conversion. The plot
+is ``doc/figures/conversion_tt.png``, made by ``make figure``.
 
-The first comparator clock rises 1.2 ns after clks falls and ready follows
-1.8 ns later with decision low, since top_p sampled below top_n. About 1 ns
-after ready the P side's C7 bottom plate leaves Vcm for Vref and the N side's
-for ground, and the difference of the top plates moves from -122 mV to
-+369 mV, one 491 mV step (256 LSB at a gain of 0.982). Each later step halves
-it, and the difference after the fourth decision is 1.1 mV. Comparator clocks
-follow one another every 23.8 to 24.1 ns, ten in all, the last at 216 ns, and
-eoc rises at 221 ns on the falling tenth ready, 529 ns before clks rises
-again. The decisions 0, 1, 1, 1, 0, 0, 0, 0, 0, 0 give code 448. The top
-plates show short kicks of up to 30 mV at the comparator's reset and the
-bottom plates' switching, which have died out well before the next compclk,
-and both plates end near 0.496 V, so the comparator's input common mode stays
-at Vcm as tri-level switching intends.
+The top plates hold -141.7 mV just before clks falls. As the C3 bottom plates
+go from the input to Vcm the difference shrinks to -137.2 mV at the first
+comparator clock, 1.25 ns after clks falls, the held-signal gain of 0.968.
+Ready follows 1.8 ns later with decision low, since top_p sampled below top_n.
+About 1 ns after ready the P side's C7 bottom plate leaves Vcm for Vref and
+the N side's for ground, and the difference moves to +354.0 mV, one 491 mV
+step (256 LSB at a gain of 0.982). Each later step halves it: the differences
+at the comparator clocks are -137.2, 354.0, 108.4, -14.4, 47.0, 16.3, 1.0,
+-6.7, -2.9 and -1.0 mV. Comparator clocks follow one another every 22.5 to
+22.9 ns, ten in all, the last at 206 ns, and eoc rises at 211 ns on the
+falling tenth ready, 539 ns before clks rises again. The decisions 0, 1, 1, 0,
+1, 1, 1, 0, 0, 0 give code 440. The top plates show short kicks at the
+comparator's reset and the bottom plates' switching, which have died out well
+before the next compclk, and both plates end near 0.497 V, so the
+comparator's input common mode stays at Vcm as tri-level switching intends.
 
 Recorded one-off runs
 ---------------------
