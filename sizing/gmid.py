@@ -80,50 +80,38 @@ def write_table(path, table):
 
 
 def plot(all_tables):
-    try:
-        import matplotlib
-    except ImportError:
-        print("matplotlib missing: tables written, plots skipped")
-        return
+    import matplotlib
+
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     colours = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
     styles = {0.13: "-", 1.0: "--"}
 
-    figure_gmid, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
-    for axis, device in zip(axes, ["nmos", "pmos"]):
-        for corner in CORNERS:
-            table = all_tables[corner][device]
-            for length, style in styles.items():
-                part = table[np.isclose(table[:, 0], length)]
-                keep = part[:, 2] > 1e-9
-                axis.semilogx(part[keep, 2], part[keep, 3], style, color=colours[corner],
-                              linewidth=1, label=f"{corner}, L={length:g}u")
-        axis.set_title(f"sg13_lv_{device}, |VDS| = vdd/2")
-        axis.set_xlabel("ID/W (A/um)")
-        axis.grid(True, which="both", linewidth=0.3)
-    axes[0].set_ylabel("gm/ID (1/V)")
-    axes[1].legend(fontsize=6, ncol=2)
-    figure_gmid.tight_layout()
-    figure_gmid.savefig(FIGURES / "gmid_gm_over_id.png", dpi=80)
+    def pair(x, y, keep, logx, title, xlabel, ylabel, name):
+        """One panel per device, a line per corner and length, columns x against y."""
+        figure_pair, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+        for axis, device in zip(axes, ["nmos", "pmos"]):
+            draw = axis.semilogx if logx else axis.semilogy
+            for corner in CORNERS:
+                table = all_tables[corner][device]
+                for length, style in styles.items():
+                    part = table[np.isclose(table[:, 0], length)]
+                    part = part[keep(part)]
+                    draw(part[:, x], part[:, y], style, color=colours[corner],
+                         linewidth=1, label=f"{corner}, L={length:g}u")
+            axis.set_title(f"sg13_lv_{device}, {title}")
+            axis.set_xlabel(xlabel)
+            axis.grid(True, which="both", linewidth=0.3)
+        axes[0].set_ylabel(ylabel)
+        axes[1].legend(fontsize=6, ncol=2)
+        figure_pair.tight_layout()
+        figure_pair.savefig(FIGURES / name, dpi=80)
 
-    figure_ron, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
-    for axis, device in zip(axes, ["nmos", "pmos"]):
-        for corner in CORNERS:
-            table = all_tables[corner][device]
-            for length, style in styles.items():
-                part = table[np.isclose(table[:, 0], length)]
-                keep = part[:, 1] >= 0.3
-                axis.semilogy(part[keep, 1], part[keep, 5], style, color=colours[corner],
-                              linewidth=1, label=f"{corner}, L={length:g}u")
-        axis.set_title(f"sg13_lv_{device}, |VDS| = 10 mV")
-        axis.set_xlabel("|VGS| (V)")
-        axis.grid(True, which="both", linewidth=0.3)
-    axes[0].set_ylabel("Ron W (ohm um)")
-    axes[1].legend(fontsize=6, ncol=2)
-    figure_ron.tight_layout()
-    figure_ron.savefig(FIGURES / "gmid_ron.png", dpi=80)
+    pair(2, 3, lambda part: part[:, 2] > 1e-9, True, "|VDS| = vdd/2",
+         "ID/W (A/um)", "gm/ID (1/V)", "gmid_gm_over_id.png")
+    pair(1, 5, lambda part: part[:, 1] >= 0.3, False, "|VDS| = 10 mV",
+         "|VGS| (V)", "Ron W (ohm um)", "gmid_ron.png")
 
 
 def main():
