@@ -25,8 +25,8 @@ there is none, and the test or run that covers it.
        width (time constant about 120 ns). The half-length line is run once
        and its residue recorded.
      - Fault ``c7_driver_c0_width`` on ``msb_settling`` at slow. On the
-       schematic the row gives 0.014 LSB clean and 5.5 LSB under the fault
-       (``signoff sim`` of ``settle`` at slow).
+       schematic the row gives 0.013 LSB clean and 6.7 LSB under the fault
+       (``signoff run`` on a clean clone of commit e2ae89d).
    * - 2
      - Exchanging two units of C7 and C5 in the layout still matches in LVS,
        because netgen merges parallel capacitors and compares within 1%.
@@ -78,7 +78,8 @@ there is none, and the test or run that covers it.
      - ``settle`` runs both DACs, both driver sets, the comparator and the
        clock generator and steps the MSB in each direction.
      - ``settle`` prints both directions. At slow on the schematic they are
-       0.013 LSB (up) and 0.014 LSB (down).
+       0.012 LSB (up) and 0.013 LSB (down) (``signoff sim`` of ``settle`` at
+       slow on commit 83abd6d).
    * - 8
      - The noise budget's own terms give 59.4 dB, not 61 dB.
      - moderate
@@ -99,8 +100,8 @@ there is none, and the test or run that covers it.
        sample simulates only what mismatch moves. ``minutes`` is set on the
        long benches.
      - ``levels`` at slow took 19 min 38 s alone, and the whole ``.ci/run``
-       with ``signoff run`` 19 min 27 s on 8 cores (120 CPU minutes), both in
-       ``doc/design_notes.rst``.
+       with ``signoff run`` 29 min 0 s on 8 cores (176 CPU minutes) on a
+       clean clone of commit e2ae89d, both in the design notes.
    * - 11
      - A planted fault in the schematic of the DAC array stops working once
        the extracted array replaces it.

@@ -31,36 +31,44 @@ Verilator. Every block is still a schematic: no part is drawn yet.
 ## Results
 
 Every figure below comes from the schematic (transistors, with junction
-areas and estimated wire loads). The figures of rows that run at every corner
-are from one whole `signoff run signoff/lentriadc.toml` made by `.ci/run` on a
-clean clone. The MSB settling figures at tt and fast, and the power parts, are
-from `signoff sim signoff/lentriadc.toml BENCH --corner CORNER` on the same
-tree.
+areas and estimated wire loads), from one whole `signoff run
+signoff/lentriadc.toml` made by `.ci/run` on a clean clone of commit e2ae89d
+(29 min of wall time). A blank cell is a corner that the row does not
+run.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| worst distance from the best-fit line, 8 levels (LSB) | 0.58 | 0.42 | 0.43 | 1.5 at tt, 3 at every corner | levels |
-| gain error before trim (%) | -1.71 | -1.49 | -1.81 | reported | levels |
-| offset error before trim (LSB) | -0.12 | 0.00 | 0.00 | reported | levels |
+| worst distance from the best-fit line, 8 levels (LSB) | 0.000001 | 0.000001 | 0.0000002 | 1.5 at tt, 3 at every corner | levels |
+| differential full scale (V) | 1.015 | 1.017 | 1.013 | at least 1.0 (2 Vpp) | levels |
+| gain error before trim (%) | +1.50 | +1.66 | +1.29 | reported | levels |
+| offset error before trim (LSB) | 0.000 | 0.000 | 0.000 | reported | levels |
 | top-plate gain a = Carray/(Carray + Cp) | 0.982 | 0.984 | 0.980 | at least 0.97 | levels |
-| time from eoc to the next sampling edge (ns) | 529 | 450 | 575 | at least 50 | levels |
+| held-signal gain, with C3 tracking | 0.968 | 0.968 | 0.968 | | levels |
+| time from eoc to the next sampling edge (ns) | 539 | 463 | 583 | at least 50 | levels |
 | comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels |
-| MSB settling error at the next comparison (LSB) | 0.012 | 0.014 | 0.011 | 0.5 at slow | settle |
+| MSB settling error at the next comparison (LSB) | | 0.013 | | 0.5 at slow | settle |
 | mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple |
-| analog power at 1 MS/s (uW) | 11.2 | | | | power |
+| analog power at 1 MS/s (uW) | 12.1 | | | | power |
 | power drawn from Vref and Vcm (uW) | 1.11 | | | | power |
 | sampler on-resistance, 0 to 1.0 V (ohm) | 131 | 191 | 115 | 200 at slow | sampler |
 | sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler |
 | sampler hold pedestal spread (LSB) | 0.78 | 0.73 | 0.83 | 1 | sampler |
 | worst sampler terminal-pair voltage (V) | 1.52 | 1.58 | 1.49 | 1.6 | sampler_stress |
-| comparator decision at 0.5 LSB (ns) | 0.63 | 0.83 | 0.54 | 3 | comparator |
-| comparator offset sigma, 30 samples (mV) | 4.07 | 3.75 | 4.55 | 1.953 (stretch) | comparator |
-| comparator noise, estimate from .noise (LSB rms) | 0.098 | 0.082 | 0.112 | 0.15 | comparator_noise |
-| settle delay, ready to next comparison (ns) | 22.0 | 29.5 | 17.5 | 20 to 30 at slow | clockgen |
-| ten bits after clks falls (ns) | 221 | 299 | 175 | 400 | clockgen |
-| decision valid ahead of ready (ns) | 1.06 | 1.53 | 0.81 | 0.3 | clockgen |
-| clock generator energy per bit (pJ) | 0.50 | 0.38 | 0.75 | 1 | clockgen |
+| comparator decision at 0.5 LSB (ns) | 0.67 | 0.90 | 0.56 | 3 | comparator |
+| comparator offset sigma, 30 samples (mV) | 4.13 | | | 1.953 (stretch) | comparator |
+| comparator noise, estimate from .noise (LSB rms) | 0.097 | 0.081 | 0.111 | 0.15 | comparator_noise |
+| settle delay, ready to next comparison (ns) | 20.7 | 27.8 | 16.4 | 20 to 30 at slow | clockgen |
+| ten bits after clks falls (ns) | 210 | 285 | 166 | 400 | clockgen |
+| decision valid ahead of ready (ns) | 1.07 | 1.55 | 0.83 | 0.3 | clockgen |
+| decision held after ready (ns) | 20.7 | 27.8 | 16.4 | 1.5 | clockgen_meta |
+| clock generator energy per bit (pJ) | 0.52 | 0.41 | 0.77 | 1 | clockgen |
 | ready on an unresolved decision, inputs of 0 and 0.001 LSB | 0 | 0 | 0 | 0 | clockgen_meta |
+
+The eight levels sit at the mid-codes 8 to 1016 of the full scale that the
+same run measures, so a converter without errors gives a distance of zero;
+every code came out at its target at every corner. The comparator has no
+mismatch in these runs, so the offset error is zero.
+
 The power total of the specification (at most 60 uW) adds the routed
 logic's estimate, which comes with the flow, so that row is still open.
 
