@@ -127,10 +127,21 @@ Held-signal gain read on an unbootstrapped track
    capacitors had never charged and the side at 0.95 V did not track. The
    deck now holds once from 50 to 100 ns before the measured track.
 
+C3 path sized without the driver's gate
+   The input gate of ``track_select`` was sized from its own sweep, 11.1 kohm
+   at worst at slow, and C3 was said to reach Vcm within 2.3 ns at slow. In
+   the converter the C3 driver's Vcm gate is in series on both paths, and it
+   is as weak at mid-range. The ``track_select`` bench now measures the whole
+   path: 39.5 kohm at 0.55 V at slow (2.7 kohm at tt), and C3 at Vcm within
+   1 mV 4.8 ns after clks falls at slow. Both stay inside their rows
+   (``c3_path_ron`` at most 70 kohm from the lag budget at 490 kHz, and
+   ``c3_vcm_settle`` at most 20 ns), so the sizes are unchanged; the
+   comments now give the path's figures.
+
 First comparison with C3 still moving
-   The first comparison comes about 1 ns after clks falls, while C3 is still
-   on its way to Vcm (within 1 mV after 2.3 ns at slow, in the gate's own
-   run). The delay was kept: the C3 step is proportional to the held signal
+   The first comparison comes 0.8 to 1.7 ns after clks falls, while C3 is
+   still on its way to Vcm (within 1 mV after 4.8 ns at slow, row
+   ``c3_vcm_settle`` of the ``track_select`` bench). The delay was kept: the C3 step is proportional to the held signal
    and has its sign, so an unsettled C3 only scales the comparator's input
    and cannot change the first decision. The comparator offset shifts that
    decision's threshold by at most 8/256 of the offset, about 0.06 LSB at

@@ -144,7 +144,9 @@ there is none, and the test or run that covers it.
        DAC steps while Cp stays below C3 (3.1%). The full scale is
        a Vref/(1 - a 8/256).
      - Row ``input_range`` (full scale at least 1.0 V) at every corner in
-       ``levels``, whose outer levels sit at codes 8 and 1016.
+       ``levels``, whose outer levels sit at codes 8 and 1016. The
+       ``track_select`` bench holds the C3 path's resistance, its gate order
+       at both clock edges and its return to Vcm in their rows.
    * - R2-4
      - The tenth ready edge stored code[0] and raised eoc together, so a user
        registering the code on eoc could miss code[0], and the next track

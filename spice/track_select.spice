@@ -16,15 +16,16 @@
 
 * input gate, on in track. It opens after the sampling switch, so its charge lands on a bottom
 * plate whose top is already floating and is then overwritten by vcm: no error in the sample.
-* with no bootstrap both devices are weak at mid-range: the gate's own sweep at slow gives
-* 183 ohm at 0 V, 11.1 kohm at 0.5 V (worst) and 374 ohm at 1.0 V, 0.7 ns on the 61 fF of C3
-* and this node, settled within 0.01 lsb in about 10 ns of the 250 ns track
+* with no bootstrap both devices are weak at mid-range: this gate alone gives 183 ohm at 0 V,
+* 11.1 kohm at 0.5 V and 374 ohm at 1.0 V at slow. With the C3 driver's vcm gate in series the
+* path is 39.5 kohm at 0.55 V at slow and 2.7 kohm at tt (track_select bench), about 3 ns on C3
+* and its node at slow: settled in the 250 ns track, and a lag under -66 dBc at 490 kHz
 .param w_inn=4u
 * the pmos carries the top of the range, where the nmos has no overdrive
 .param w_inp=8u
 * vcm gate, on in conversion, in series with the C3 driver's own vcm gate. 1.98 kohm at slow
-* (own sweep, source at vcm): C3 reaches vcm within 1 mV in 2.3 ns at slow, long before the
-* second comparison, at least 20 ns after the first ready
+* (source at vcm): with the driver's gate C3 reaches vcm within 1 mV 4.8 ns after clks falls at
+* slow (track_select bench), long before the second comparison, at least 20 ns after the first
 .param w_cmn=20u
 .param w_cmp=10u
 
