@@ -70,7 +70,7 @@ Noise bandwidth cut short
 Offset against the stretch row
    The offset sigma was 4.07 mV at tt against the 1.953 mV stretch row, and
    4.13 mV with the comparator's estimated wire loads (``signoff run`` on a
-   clean clone of commit e2ae89d). With
+   clean clone of commit 42f514d). With
    mismatch switched off device by device (30 samples each at tt) the input
    pair alone gives 2.77 mV, the hold pair 1.56 mV and the latch 1.68 mV.
    The input pair would need about 3.4 times its gate area, about 32 fF on
@@ -211,9 +211,10 @@ conversions), against 18 min 26 s at tt and 17 min 58 s at fast. A ``ripple``
 run takes 17 to 20 min and a ``power`` run about 18 min. The whole
 ``.ci/run`` on a clean clone, with ``signoff run`` of the whole configuration,
 took 19 min 27 s of wall time and 120 CPU minutes: the spec check 947 s and
-the two planted faults 206 s. With the wire loads and C3 tracking the same
-run on a clean clone of commit e2ae89d took 29 min 0 s of wall time and
-176 CPU minutes: the spec check 1415 s and the two planted faults 304 s.
+the two planted faults 206 s. With the wire loads, C3 tracking and the
+``track_select`` bench the same run on a clean clone of commit 42f514d took
+30 min 24 s of wall time and 189 CPU minutes: the spec check 1517 s and the
+two planted faults 289 s.
 Each long bench has ``minutes = 40``.
 
 Simulation

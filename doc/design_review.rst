@@ -26,7 +26,7 @@ there is none, and the test or run that covers it.
        and its residue recorded.
      - Fault ``c7_driver_c0_width`` on ``msb_settling`` at slow. On the
        schematic the row gives 0.013 LSB clean and 6.7 LSB under the fault
-       (``signoff run`` on a clean clone of commit e2ae89d).
+       (``signoff run`` on a clean clone of commit 42f514d).
    * - 2
      - Exchanging two units of C7 and C5 in the layout still matches in LVS,
        because netgen merges parallel capacitors and compares within 1%.
@@ -100,8 +100,8 @@ there is none, and the test or run that covers it.
        sample simulates only what mismatch moves. ``minutes`` is set on the
        long benches.
      - ``levels`` at slow took 19 min 38 s alone, and the whole ``.ci/run``
-       with ``signoff run`` 29 min 0 s on 8 cores (176 CPU minutes) on a
-       clean clone of commit e2ae89d, both in the design notes.
+       with ``signoff run`` 30 min 24 s on 8 cores (189 CPU minutes) on a
+       clean clone of commit 42f514d, both in the design notes.
    * - 11
      - A planted fault in the schematic of the DAC array stops working once
        the extracted array replaces it.

@@ -32,8 +32,8 @@ Verilator. Every block is still a schematic: no part is drawn yet.
 
 Every figure below comes from the schematic (transistors, with junction
 areas and estimated wire loads), from one whole `signoff run
-signoff/lentriadc.toml` made by `.ci/run` on a clean clone of commit e2ae89d
-(29 min of wall time). A blank cell is a corner that the row does not
+signoff/lentriadc.toml` made by `.ci/run` on a clean clone of commit 42f514d
+(30 min of wall time). A blank cell is a corner that the row does not
 run.
 
 | Figure | tt | slow | fast | Limit | Bench |
@@ -63,6 +63,11 @@ run.
 | decision held after ready (ns) | 20.7 | 27.8 | 16.4 | 1.5 | clockgen_meta |
 | clock generator energy per bit (pJ) | 0.52 | 0.41 | 0.77 | 1 | clockgen |
 | ready on an unresolved decision, inputs of 0 and 0.001 LSB | 0 | 0 | 0 | 0 | clockgen_meta |
+| C3 path resistance in track, worst over 0 to 1.0 V (kohm) | 2.7 | 39.5 | 1.1 | 70 | track_select |
+| C3 input gate opens after the sampling switch (ns) | 0.46 | 0.56 | 0.40 | at least 0 | track_select |
+| C3 vcm gate on after the input gate opens (ns) | 0.13 | 0.19 | 0.08 | at least 0 | track_select |
+| C3 input gate on after the vcm gate opens (ns) | 0.08 | 0.06 | 0.10 | at least 0 | track_select |
+| C3 back within 1 mV of Vcm after clks falls (ns) | 1.14 | 4.83 | 0.81 | 20 | track_select |
 
 The eight levels sit at the mid-codes 8 to 1016 of the full scale that the
 same run measures, so a converter without errors gives a distance of zero;
