@@ -11,13 +11,22 @@ lref vref_line vref 1n
 vcmsource vcm_source 0 {vcm}
 rcm vcm_source vcm_line 20
 lcm vcm_line vcm 1n
+vrefgndsource refgnd_source 0 0
+rrefgnd refgnd_source refgnd_line 20
+lrefgnd refgnd_line refgnd 1n
 
 * the operating point fails at slow without a start on the reference nets
 .nodeset v(vref_line)={vref} v(vref)={vref} v(vcm_line)={vcm} v(vcm)={vcm}
 
 * local decoupling, about 15 pF each as in adc_core
-xdecapref vref 0 cap_cmim w=100u l=100u
-xdecapcm vcm 0 cap_cmim w=100u l=100u
+xdecapref1 vref refgnd cap_cmim w=50u l=50u
+xdecapref2 vref refgnd cap_cmim w=50u l=50u
+xdecapref3 vref refgnd cap_cmim w=50u l=50u
+xdecapref4 vref refgnd cap_cmim w=50u l=50u
+xdecapcm1 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm2 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm3 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm4 vcm refgnd cap_cmim w=50u l=50u
 
 * input, +100.5 lsb in the first conversion and -100.5 lsb in the second
 .param vstep={100.5*vref/1024}
@@ -53,8 +62,8 @@ xdirbuf7 upn7 dir7 vdd 0 sg13g2_buf_1
 xdirinv7 upp7 upn7 vdd 0 sg13g2_inv_1
 
 * arrays; every other bit and the n side cl stay on vcm
-xdacp top_p cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upp7 0 0 0 0 0 0 0 0 vref vcm c3source_p vdd 0 dac
-xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm c3source_n vdd 0 dac
+xdacp top_p cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upp7 0 0 0 0 0 0 0 0 vref vcm c3source_p refgnd vdd 0 dac
+xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm c3source_n refgnd vdd 0 dac
 
 * the direct newton step of the operating point fails on the closed loop at slow, and stacked
 * driver nodes that float while both their devices are off stop the transient without a shunt.

@@ -29,7 +29,13 @@ REFERENCES = [
     "vcmsource cm_source 0 {vcm}",
     "rcm cm_source cm_feed 20",
     "lcm cm_feed vcm 1n",
+    "vrefgndsource refgnd_source 0 0",
+    "rrefgnd refgnd_source refgnd_feed 20",
+    "lrefgnd refgnd_feed refgnd 1n",
 ]
+
+# the supply rises from zero, so every capacitor, the boost capacitors too, starts uncharged
+POWER_UP = 20e-9
 
 
 def probe(name):
@@ -81,9 +87,13 @@ def square_ripple(stop, amplitude=0.03, frequency=8e6, edge=1e-9, phase_steps=8)
     return " ".join(f"{instant:.12g} {value:.6g}" for instant, value in points)
 
 
-def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
+def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="waves.txt",
          measures="", control="", logic_delay=500e-12):
-    """Text of a whole-converter deck converting one level per period."""
+    """Text of a whole-converter deck converting one level per period.
+
+    With ripple the square wave rides on vdd; with bounce it moves the chip's vss against the
+    board ground (node 0), to which the inputs, references and clock are referred.
+    """
     stop = len(levels) * PERIOD
     lines = [title]
     lines += [f".include {path}" for path in includes]
@@ -94,15 +104,19 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
         f'.model sar_logic_cosim d_cosim simulation="{root}/build/logic/sar_cosim.so" '
         f"delay={logic_delay:.3g}",
         "",
-        "* supply",
+        "* supply, from zero at power-up",
     ]
+    ground = "vss" if bounce else "0"
+    ramp = f"PWL(0 0 {POWER_UP:.3g} {{vdd}})"
     if ripple:
         lines += [
-            "vsupply supply_dc 0 {vdd}",
+            f"vsupply supply_dc {ground} {ramp}",
             f"vripple vdd supply_dc PWL({square_ripple(stop)})",
         ]
     else:
-        lines.append("vsupply vdd 0 {vdd}")
+        lines.append(f"vsupply vdd {ground} {ramp}")
+    if bounce:
+        lines.append(f"vbounce vss 0 PWL({square_ripple(stop)})")
     lines += [
         "",
         "* references through their source impedance",
@@ -115,12 +129,12 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
         f"vclock clock_source 0 PULSE({{vdd}} 0 {TRACK:.6g} 100p 100p "
         f"{PERIOD - TRACK - 100e-12:.6g} {PERIOD:.6g})",
         "rclock clock_source clks 50",
-        "vreset reset_source 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)",
+        f"vreset reset_source 0 PWL(0 0 {POWER_UP:.3g} {{vdd}} 100n {{vdd}} 100.1n 0)",
         "rreset reset_source reset 50",
         "",
-        "xadc vinp vinn vref vcm clks reset "
+        "xadc vinp vinn vref vcm refgnd clks reset "
         + " ".join(f"code{bit}" for bit in range(BITS - 1, -1, -1))
-        + " eoc vdd 0 lentriadc",
+        + f" eoc vdd {ground} lentriadc",
         "",
         "* next-stage loads",
     ]
@@ -130,6 +144,8 @@ def deck(title, levels, root, ripple=False, includes=(), record="waves.txt",
         "* the direct newton step of the operating point fails on the closed loop at slow, and stacked",
         "* driver nodes that float while both their devices are off stop the transient without a shunt",
         ".option method=gear reltol=1e-4 noopiter rshunt=1e12",
+        "* the samplers hold during reset, so the top plates start at vcm",
+        ".ic v(xadc.xcore.top_p)={vcm} v(xadc.xcore.top_n)={vcm}",
         f".tran 1n {stop:.6g}",
         ".save " + " ".join(probe(name) for name in RECORDED + INSIDE),
     ]

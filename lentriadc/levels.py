@@ -44,7 +44,7 @@ def gain_deck(root, includes):
         "veoc eoc 0 {vdd}",
         f"vcontrol control 0 {low}",
         "vdirection direction 0 {vdd}",
-        "xcore vinp vinn vref vcm clks eoc " + " ".join("control" for _ in bits) + " "
+        "xcore vinp vinn vref vcm refgnd clks 0 eoc " + " ".join("control" for _ in bits) + " "
         + " ".join("direction" for _ in bits) + " ready decision vdd 0 adc_core",
         ".option method=gear reltol=1e-4 noopiter rshunt=1e12",
         ".tran 0.1n 450n",
@@ -93,12 +93,20 @@ def main():
         raise SimulationError(f"held-signal gain {held:.4f} is not plausible")
     full_scale = gain / held
 
+    # the first conversion after power-up and reset takes the highest level, where an
+    # unbootstrapped switch would be furthest off, and it counts like the others
     levels = linearity.mid_code_levels(vref, full_scale, LEVEL_CODES)
-    ngspice(harness.deck("levels of the whole converter", [0.0] + levels, root,
+    levels = levels[-1:] + levels[:-1]
+    ngspice(harness.deck("levels of the whole converter", levels, root,
                          includes=includes), folder, "levels")
     columns = waves.read_wrdata(folder / "waves.txt", harness.RECORDED)
     threshold = harness.THRESHOLD_SHARE * float(setting["vdd"])
-    found = waves.conversions(columns, harness.PERIOD, harness.TRACK, len(levels) + 1, threshold)[1:]
+    found = waves.conversions(columns, harness.PERIOD, harness.TRACK, len(levels), threshold)
+
+    missing = [number for number, item in enumerate(found) if item.code is None]
+    if missing:
+        figure("eoc_margin_ns", min(item.eoc_margin for item in found) * 1e9)
+        raise waves.WavesError(f"no eoc in conversion {missing[0]}")
 
     record = folder / "levels.txt"
     record.write_text("".join(f"{level:.9g} {item.code}\n" for level, item in zip(levels, found))

@@ -1,4 +1,4 @@
-"""Code spread of the supply-ripple bench, read from the record that its deck writes."""
+"""Code spread of the supply-ripple and ground-bounce benches, read from the record that the deck writes."""
 
 import os
 import sys
@@ -17,6 +17,9 @@ def main():
                               harness.THRESHOLD_SHARE * supply)[1:]
     if len(found) < 8:
         raise waves.WavesError(f"only {len(found)} conversions after the first")
+    missing = [number + 1 for number, item in enumerate(found) if item.code is None]
+    if missing:
+        raise waves.WavesError(f"no eoc in conversion {missing[0]}")
     codes = [item.code for item in found]
     figure("code_spread_lsb", max(codes) - min(codes))
     figure("code_min", min(codes))

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from typing import Optional
 
 
 class WavesError(ValueError):
@@ -83,7 +84,7 @@ def value_at(time, values, instant):
 class Conversion:
     start: float
     end: float
-    code: int
+    code: Optional[int]
     comparisons: int
     eoc_margin: float
 
@@ -93,9 +94,10 @@ def conversions(columns, period, track, count, threshold, comparator_clock="comp
     """Split the record into conversions of one sample-clock period each.
 
     Conversion n starts where the sample clock falls, at first_start + n*period + track,
-    and ends where it rises again. Its code is read from the code outputs just
-    before that end, its comparisons are the rising edges of the comparator clock
-    inside it, and its margin runs from eoc rising to the end.
+    and ends where it rises again. Its code is read from the code outputs at the first
+    rising eoc inside it, and is None where eoc did not rise. Its comparisons are the
+    rising edges of the comparator clock inside it, and its margin runs from eoc rising
+    to the end.
     """
     time = columns["time"]
     clock_edges = crossings(time, columns[comparator_clock], threshold)
@@ -106,12 +108,14 @@ def conversions(columns, period, track, count, threshold, comparator_clock="comp
         end = first_start + (number + 1) * period
         if end > time[-1]:
             raise WavesError(f"conversion {number} ends at {end:g} s, after the record")
-        code = 0
-        for bit in range(bits):
-            level = value_at(time, columns[f"{code_prefix}{bit}"], end - 2e-9)
-            code |= (level > threshold) << bit
         edges = [edge for edge in clock_edges if start < edge < end]
         rises = [edge for edge in eoc_edges if start < edge < end]
+        code = None
+        if rises:
+            code = 0
+            for bit in range(bits):
+                level = value_at(time, columns[f"{code_prefix}{bit}"], rises[0])
+                code |= (level > threshold) << bit
         margin = end - rises[0] if rises else -math.inf
         result.append(Conversion(start, end, code, len(edges), margin))
     return result

@@ -1,12 +1,17 @@
-.subckt adc_core vinp vinn vref vcm clks eoc cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0 dir8 dir7 dir6 dir5 dir4 dir3 dir2 dir1 dir0 ready decision vdd vss
+.subckt adc_core vinp vinn vref vcm refgnd clks reset eoc cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0 dir8 dir7 dir6 dir5 dir4 dir3 dir2 dir1 dir0 ready decision vdd vss
 
 * clock input
 xclockbuf clks_int clks vdd vss sg13g2_buf_4
-xclockinv clksb_int clks_int vdd vss sg13g2_inv_4
+
+* the samplers hold while reset is high, so their boost capacitors charge before the first track
+* after power-up; otherwise the first track after reset runs with the switch gate near vdd - vth
+xresetinv resetb reset vdd vss sg13g2_inv_1
+xsamplenand clksb_int clks_int resetb vdd vss sg13g2_nand2_2
+xsampleinv clks_sample clksb_int vdd vss sg13g2_inv_4
 
 * samplers
-xsamplep vinp top_p clks_int clksb_int vdd vss sampler
-xsamplen vinn top_n clks_int clksb_int vdd vss sampler
+xsamplep vinp top_p clks_sample clksb_int vdd vss sampler
+xsamplen vinn top_n clks_sample clksb_int vdd vss sampler
 
 * C3 bottom plates track the inputs, so the held signal is scaled as the DAC steps are
 xtrackp c3source_p vinp vcm clks_int vdd vss track_select
@@ -42,14 +47,21 @@ xdirinv1 upp1 upn1 vdd vss sg13g2_inv_1
 xdirinv0 upp0 upn0 vdd vss sg13g2_inv_1
 
 * the N side CL stays on vcm for the whole conversion
-xdacp top_p cmb7 cmb6 cmb5 cmb4 cmb3 cmb2 cmb1 cmb0 cmb8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0 upp8 vref vcm c3source_p vdd vss dac
-xdacn top_n cmb7 cmb6 cmb5 cmb4 cmb3 cmb2 cmb1 cmb0 vdd upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0 vss vref vcm c3source_n vdd vss dac
+xdacp top_p cmb7 cmb6 cmb5 cmb4 cmb3 cmb2 cmb1 cmb0 cmb8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0 upp8 vref vcm c3source_p refgnd vdd vss dac
+xdacn top_n cmb7 cmb6 cmb5 cmb4 cmb3 cmb2 cmb1 cmb0 vdd upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0 vss vref vcm c3source_n refgnd vdd vss dac
 
 * comparison loop
 xcomparator top_p top_n compclk outp outn vdd vss comparator
 xclockgen clks_int eoc outp outn compclk ready decision vdd vss clockgen
 
-* reference decoupling
-xdecapref vref vss cap_cmim w=100u l=100u
-xdecapcm vcm vss cap_cmim w=100u l=100u
+* reference decoupling to the reference ground, about 15 pF each, in devices within the kit's
+* largest MIM area of 5625 um2
+xdecapref1 vref refgnd cap_cmim w=50u l=50u
+xdecapref2 vref refgnd cap_cmim w=50u l=50u
+xdecapref3 vref refgnd cap_cmim w=50u l=50u
+xdecapref4 vref refgnd cap_cmim w=50u l=50u
+xdecapcm1 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm2 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm3 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm4 vcm refgnd cap_cmim w=50u l=50u
 .ends adc_core

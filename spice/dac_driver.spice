@@ -1,4 +1,4 @@
-.subckt dac_driver bot cm up vref vcm vdd vss units=1
+.subckt dac_driver bot cm up vref vcm refgnd vdd vss units=1
 
 * odd finger count of at most 8 um each, areas and perimeters by the kit convention
 .func fingers(w) {2*ceil(w/8u-1e-3)-1}
@@ -49,9 +49,10 @@ xnop2 ngate cmt norx vdd sg13_lv_pmos w={w_norp} l=0.13u ng={fingers(w_norp)} ad
 xnon1 ngate up vss vss sg13_lv_nmos w={w_norn} l=0.13u ng={fingers(w_norn)} ad={area(w_norn)} as={area(w_norn)} pd={perim(w_norn)} ps={perim(w_norn)}
 xnon2 ngate cmt vss vss sg13_lv_nmos w={w_norn} l=0.13u ng={fingers(w_norn)} ad={area(w_norn)} as={area(w_norn)} pd={perim(w_norn)} ps={perim(w_norn)}
 
-* output stage, pmos in its own well at vref
+* output stage, pmos in its own well at vref. The nmos source is on the reference ground, so a bounce
+* of the chip's vss against the board does not reach the bottom plates
 xoutp bot pgate vref vref sg13_lv_pmos w={w_outp} l=0.13u ng={fingers(w_outp)} ad={area(w_outp)} as={area(w_outp)} pd={perim(w_outp)} ps={perim(w_outp)}
-xoutn bot ngate vss vss sg13_lv_nmos w={w_outn} l=0.13u ng={fingers(w_outn)} ad={area(w_outn)} as={area(w_outn)} pd={perim(w_outn)} ps={perim(w_outn)}
+xoutn bot ngate refgnd vss sg13_lv_nmos w={w_outn} l=0.13u ng={fingers(w_outn)} ad={area(w_outn)} as={area(w_outn)} pd={perim(w_outn)} ps={perim(w_outn)}
 
 * wire: cm and up arrive from the interface buffers beside the array, the bottom plate's lead is in the array
 cwirecm cm vss 3f

@@ -1,6 +1,6 @@
-.subckt lentriadc vinp vinn vref vcm clks reset code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd vss
+.subckt lentriadc vinp vinn vref vcm refgnd clks reset code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd vss
 
-xcore vinp vinn vref vcm clks eoc_logic cm8_logic cm7_logic cm6_logic cm5_logic cm4_logic cm3_logic cm2_logic cm1_logic cm0_logic dir8_logic dir7_logic dir6_logic dir5_logic dir4_logic dir3_logic dir2_logic dir1_logic dir0_logic ready decision vdd vss adc_core
+xcore vinp vinn vref vcm refgnd clks reset_in eoc_logic cm8_logic cm7_logic cm6_logic cm5_logic cm4_logic cm3_logic cm2_logic cm1_logic cm0_logic dir8_logic dir7_logic dir6_logic dir5_logic dir4_logic dir3_logic dir2_logic dir1_logic dir0_logic ready decision vdd vss adc_core
 
 * logic inputs
 xreadybuf ready_in ready vdd vss sg13g2_buf_1

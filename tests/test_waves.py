@@ -14,6 +14,7 @@ VDD = 1.2
 def write_record(path, conversions):
     """A wrdata record of whole periods: (code, compclk rising edges, eoc rise) for each.
 
+    The code changes 1 ns before eoc rises, as the output register loads ahead of eoc.
     Instants are counted in picoseconds, so that an edge is never misplaced by rounding.
     """
     names = ["clks", "eoc", "compclk"] + [f"code{bit}" for bit in range(10)]
@@ -29,12 +30,13 @@ def write_record(path, conversions):
         for edge in edges:
             instants |= {edge - 100, edge, edge + 2000}
         if rise is not None:
-            instants |= {rise - 100, rise}
+            instants |= {rise - 1100, rise - 1000, rise - 100, rise}
         for local in sorted(instants):
             clock = VDD if local < track else 0.0
             comparator = VDD if any(edge <= local < edge + 2000 for edge in edges) else 0.0
             end_seen = rise is not None and local >= rise
-            current = code if end_seen else code_before
+            loaded = rise is not None and local >= rise - 1000
+            current = code if loaded else code_before
             bits = [VDD if current >> bit & 1 else 0.0 for bit in range(10)]
             rows.append([(base + local) * picoseconds, clock, VDD if end_seen else 0.0,
                          comparator] + bits)
@@ -55,7 +57,7 @@ def test_known_conversions(tmp_path):
     write_record(record, [(0, [], None), (677, ten_edges(), 600e-9), (1, ten_edges(count=11), 650e-9)])
     columns = waves.read_wrdata(record, ["clks", "eoc", "compclk", "code0", "code9"])
     found = waves.conversions(columns, PERIOD, TRACK, 3, VDD / 2)
-    assert [item.code for item in found] == [0, 677, 1]
+    assert [item.code for item in found] == [None, 677, 1]
     assert [item.comparisons for item in found] == [0, 10, 11]
     assert found[1].eoc_margin == pytest.approx(400e-9, abs=0.2e-9)
     assert found[2].eoc_margin == pytest.approx(350e-9, abs=0.2e-9)
