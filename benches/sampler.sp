@@ -11,10 +11,14 @@ vclk clksrc 0 pulse(0 {vdd} 0.2u 100p 100p 249.9n 1u)
 rclk clksrc clks 50
 xinv clksb clks vdd 0 sg13g2_inv_1
 
-* input levels 0, 0.25, 0.5, 0.75, 1.0, then full-scale steps to 0 and to 1.0, changed mid-hold
+* input levels 0, 0.25, 0.5, 0.75, 1.0, then full-scale steps to 0 and to 1.0, changed mid-hold.
+* the n side takes the opposite level, for the differential pedestal
 vsig src 0 pwl(0 0 0.7u 0 0.8u 0.25 1.7u 0.25 1.8u 0.5 2.7u 0.5 2.8u 0.75 3.7u 0.75 3.8u 1.0
 + 4.7u 1.0 4.8u 0 5.7u 0 5.8u 1.0)
 rsig src vin 50
+vsign srcn 0 pwl(0 1.0 0.7u 1.0 0.8u 0.75 1.7u 0.75 1.8u 0.5 2.7u 0.5 2.8u 0.25 3.7u 0.25 3.8u 0
++ 4.7u 0 4.8u 1.0 5.7u 1.0 5.8u 0)
+rsign srcn vinn 50
 
 * on-resistance probe, 50 uA into top for 80 ns in the first five tracks
 iprobe 0 top pulse(0 50u 0.3u 1n 1n 79n 1u 5)
@@ -25,8 +29,13 @@ cload top 0 40f
 
 xdut vin top clks clksb vddut 0 sampler
 
+* n side, on the common supply so that the power figure stays one sampler's
+xarrayn topn 0 cap_cmim w=36u l=36u
+cloadn topn 0 40f
+xdutn vinn topn clks clksb vdd 0 sampler
+
 .option method=gear reltol=1e-4
-.save v(top) v(vin) v(src) i(vdut)
+.save v(top) v(vin) v(src) v(topn) i(vdut)
 .tran 0.2n 7.2u
 
 .control
@@ -51,29 +60,40 @@ while k < 5
 end
 echo "ron_ohm = $&ron_ohm"
 
-* hold pedestal, 30 ns into hold against the end of track
-let pedestal_max = -1
-let pedestal_min = 1
+* hold pedestal, 30 ns into hold against the end of track, each side and differential
+let pedestal_p = vector(5)
+let pedestal_n = vector(5)
 let k = 0
 while k < 5
   let tend = 0.2u + k*1u + 249.5n
   let thold = 0.2u + k*1u + 280n
   meas tran te find v(top) at=$&tend
   meas tran th find v(top) at=$&thold
-  let pedestal = th - te
-  echo "pedestal at level $&k: $&pedestal"
-  if pedestal > pedestal_max
-    let pedestal_max = pedestal
-  end
-  if pedestal < pedestal_min
-    let pedestal_min = pedestal
-  end
+  meas tran ten find v(topn) at=$&tend
+  meas tran thn find v(topn) at=$&thold
+  let pedestal_p[k] = th - te
+  let pedestal_n[k] = thn - ten
   let k = k + 1
 end
-let pedestal_mv = pedestal_max*1e3
-let pedestal_spread_lsb = (pedestal_max - pedestal_min)/1.953m
+let pedestal_diff = pedestal_p - pedestal_n
+print pedestal_p pedestal_n pedestal_diff
+let pedestal_mv = vecmax(pedestal_p)*1e3
+let pedestal_single_lsb = (vecmax(pedestal_p) - vecmin(pedestal_p))/1.953m
+let pedestal_spread_lsb = (vecmax(pedestal_diff) - vecmin(pedestal_diff))/1.953m
+
+* deviation of the differential pedestal from its least-squares line over the differential input
+let input_diff = vector(5)*0.5 - 1
+let mean_x = mean(input_diff)
+let mean_y = mean(pedestal_diff)
+let slope = mean((input_diff - mean_x)*(pedestal_diff - mean_y))/mean((input_diff - mean_x)*(input_diff - mean_x))
+let residual = pedestal_diff - mean_y - slope*(input_diff - mean_x)
+let pedestal_line_lsb = vecmax(abs(residual))/1.953m
+let pedestal_gain_pct = slope*100
 echo "pedestal_mv = $&pedestal_mv"
+echo "pedestal_single_lsb = $&pedestal_single_lsb"
 echo "pedestal_spread_lsb = $&pedestal_spread_lsb"
+echo "pedestal_line_lsb = $&pedestal_line_lsb"
+echo "pedestal_gain_pct = $&pedestal_gain_pct"
 
 * settling after full-scale steps down and up
 meas tran down find v(top) at=5.4495u
