@@ -27,12 +27,12 @@ iprobe 0 top pulse(0 50u 0.3u 1n 1n 79n 1u 5)
 xarray top 0 cap_cmim w=36u l=36u
 cload top 0 40f
 
-xdut vin top clks clksb vddut 0 sampler
+xdut vin top topn clks clksb vddut 0 sampler
 
 * n side, on the common supply so that the power figure stays one sampler's
 xarrayn topn 0 cap_cmim w=36u l=36u
 cloadn topn 0 40f
-xdutn vinn topn clks clksb vdd 0 sampler
+xdutn vinn topn top clks clksb vdd 0 sampler
 
 .option method=gear reltol=1e-4
 .save v(top) v(vin) v(src) v(topn) i(vdut)

@@ -14,7 +14,10 @@ rsig src vin 50
 xarray top 0 cap_cmim w=36u l=36u
 cload top 0 40f
 
-xdut vin top clks clksb vdd 0 sampler
+* the opposite side's top plate, held by its own array
+xarrayo opposite 0 cap_cmim w=36u l=36u
+
+xdut vin top opposite clks clksb vdd 0 sampler
 
 .option method=gear reltol=1e-4
 .save v(vin) v(top) v(clks) v(clksb) v(vdd) v(xdut.gate) v(xdut.boost) v(xdut.bottom)

@@ -42,8 +42,8 @@ xclockbuf clks_int clks vdd 0 sg13g2_buf_4
 xclockinv clksb_int clks_int vdd 0 sg13g2_inv_4
 
 * samplers
-xsamplep vinp top_p clks_int clksb_int vdd 0 sampler
-xsamplen vinn top_n clks_int clksb_int vdd 0 sampler
+xsamplep vinp top_p top_n clks_int clksb_int vdd 0 sampler
+xsamplen vinn top_n top_p clks_int clksb_int vdd 0 sampler
 xtrackp c3source_p vinp vcm clks_int vdd 0 track_select
 xtrackn c3source_n vinn vcm clks_int vdd 0 track_select
 

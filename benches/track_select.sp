@@ -18,7 +18,8 @@ rsig src vin 50
 
 * order and settling: the sampler with its array load, and C3 of one side on its own driver,
 * held on vcm (cm high) as in the first five decisions of a conversion
-xs vin top clks clksb vdd 0 sampler
+xs vin top opposite clks clksb vdd 0 sampler
+xarrayo opposite 0 cap_cmim w=36u l=36u
 xarray top 0 cap_cmim w=36u l=36u
 xt c3src vin vcm clks vdd 0 track_select
 vcm3 cm3 0 {vdd}

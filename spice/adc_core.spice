@@ -10,8 +10,8 @@ xsamplenand clksb_int clks_int resetb vdd vss sg13g2_nand2_2
 xsampleinv clks_sample clksb_int vdd vss sg13g2_inv_4
 
 * samplers
-xsamplep vinp top_p clks_sample clksb_int vdd vss sampler
-xsamplen vinn top_n clks_sample clksb_int vdd vss sampler
+xsamplep vinp top_p top_n clks_sample clksb_int vdd vss sampler
+xsamplen vinn top_n top_p clks_sample clksb_int vdd vss sampler
 
 * C3 bottom plates track the inputs, so the held signal is scaled as the DAC steps are
 xtrackp c3source_p vinp vcm clks_int vdd vss track_select

@@ -1,11 +1,11 @@
 * bootstrapped sampling switch, one side
 
-.subckt sampler vin top clks clksb vdd vss
+.subckt sampler vin top opposite clks clksb vdd vss
 
 * sampling switch
-* ron*w 1058 ohm um at slow, vgs 1.0 (table); 191 ohm at slow with vin 1.0 and its body effect.
-* wider raises the hold pedestal against vin above 1 lsb at fast. drain on top shared in the middle.
-xmain top gate vin vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ad=1.425p as=2.55p pd=8.26u ps=16.36u
+* ron*w 1058 ohm um at slow, vgs 1.0 (table). 168 ohm at slow and 184 ohm at ss, 1.08 V, -40 C
+* with bcs passives, worst over vin, against 200. drain on top shared in the middle.
+xmain top gate vin vss sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
 
 * boost capacitor, 490 fF at tt against about 45 fF on the gate and boost nodes (boost 0.93 vdd at slow).
 * ten times the gate load, so a tenth of it leaves the switch nearly off at high vin
@@ -33,6 +33,13 @@ xpgatelow pgate gate bottom bottom sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p
 xpgatestart pgate clks bottom vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * minimum, turns the connect device off in hold
 xpgatehigh pgate clks vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* pedestal compensation
+* the gate swing at turn-off is vin plus the boost, so its feedthrough onto top grows with vin
+* (-0.17% differential gain at tt without it, 1.7 lsb over the range). The same swing coupled onto
+* the opposite top plate cancels it differentially. about 4 fF with fringe against 2 pF on each top,
+* scaled with xmain
+xcross opposite gate cap_cmim w=1.64u l=1.64u
 
 * gate discharge
 * 4x the discharge device so the tail stays near vdd - vth while the gate falls (drain-source 1.58 V
