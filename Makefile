@@ -3,7 +3,7 @@ CONFIG := signoff/lentriadc.toml
 LOGIC := build/logic
 CORNER ?= tt
 
-.PHONY: all logic levels figure test pytest rtl-test signoff sizing array benches clean
+.PHONY: all logic levels figure test pytest rtl-test signoff sizing array benches crossings clean
 
 all: levels
 
@@ -29,6 +29,22 @@ benches/ripple.sp benches/power.sp: scripts/gen_benches.py lentriadc/harness.py
 
 levels: logic
 	signoff sim $(CONFIG) levels --corner $(CORNER)
+
+CROSSING_CORNERS := ff_low_hot ss_low_hot ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := sampler sampler_stress track_select comparator comparator_noise clockgen clockgen_meta settle
+
+# once, outside CI: each block's bench at the crossings of the specification's ranges
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do \
+			echo "crossings: $$bench at $$corner"; \
+			signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+			grep '^row' build/crossings/$$bench.$$corner.log; \
+		done; \
+	done; true
+	$(PYTHON) scripts/crossings_table.py build/crossings > build/crossings/table.rst
+	cat build/crossings/table.rst
 
 # one conversion of the last typical levels run, for the design notes
 figure:

@@ -148,6 +148,30 @@ First comparison with C3 still moving
    4 mV. C3 has settled long before the second comparison, at least 20 ns
    later.
 
+Sampler
+-------
+
+Differential pedestal growing with the input
+   Measured on one side, the hold pedestal spread 0.73 to 0.83 LSB over the
+   input range. With both sides at opposite inputs the differential spread
+   was 1.70 LSB at tt (``signoff sim`` of ``sampler`` at tt on commit
+   9f6ba79, schematic), almost all of it a straight line: a differential gain
+   of -0.166% with 0.009 LSB left off the line. The switch's gate falls by
+   vin plus the boost at turn-off, so its feedthrough onto the held top plate
+   grows with vin. A capacitor from each side's gate to the opposite top
+   plate, about the switch's own gate-to-top coupling, now couples the same
+   swing onto the other side, which cancels it differentially.
+
+On-resistance at slow raised by the compensation
+   The compensation capacitor adds to the gate load that the boost
+   capacitor shares its charge with, and the on-resistance at slow rose from
+   191 to 202 ohm, over the 200 ohm of ``sampler_ron``. At ss with 1.08 V and
+   85 C it was 207 ohm and at ss, -40 C with bcs passives 220 ohm. The main
+   switch is now 9 um wide instead of 7.5 um, which the compensation allows
+   since it scales with the switch, and the capacitor grew with it. The
+   ``sampler`` figures after both changes are in the results table of the
+   README and in the crossings table.
+
 One conversion at typical
 -------------------------
 

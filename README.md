@@ -100,12 +100,14 @@ register at power-up, so the code is defined before the first conversion.
 |---|---|
 | track | clks high, the top plates follow the inputs |
 | conversion start | falling clks, first comparison about 1 ns later |
-| code valid | from the rising edge of eoc until the next conversion's eoc |
+| code register | loads on the tenth rising ready of a conversion, 1.2 to 2.5 ns before eoc rises |
 | eoc | rises on the falling edge of the tenth ready, falls when clks rises |
-| code register | loads on the tenth rising ready, at least one ready high time before eoc rises |
+| code valid | from the rising edge of eoc until the tenth rising ready of the next conversion |
 
-The code can be registered on the rising edge of eoc, or at any time up to
-the next rising eoc. It does not change when clks rises.
+The code should be registered on the rising edge of eoc. It does not change
+when clks rises or eoc falls, and it changes 1.2 to 2.5 ns before the next
+rising eoc, so a register clocked on that later edge can capture a code in
+transition.
 
 ## Building and testing
 
