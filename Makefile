@@ -28,7 +28,7 @@ benches/ripple.sp benches/power.sp: scripts/gen_benches.py lentriadc/harness.py
 	$(PYTHON) scripts/gen_benches.py
 
 levels: logic
-	signoff sim $(CONFIG) levels --corner $(CORNER)
+	sh scripts/levels.sh $(CORNER)
 
 CROSSING_CORNERS := ff_low_hot ss_low_hot ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := sampler sampler_stress track_select comparator comparator_noise clockgen clockgen_meta settle

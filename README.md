@@ -100,14 +100,16 @@ register at power-up, so the code is defined before the first conversion.
 |---|---|
 | track | clks high, the top plates follow the inputs |
 | conversion start | falling clks, first comparison about 1 ns later |
-| code register | loads on the tenth rising ready of a conversion, 1.2 to 2.5 ns before eoc rises |
+| code register | loads on the tenth rising ready of a conversion |
 | eoc | rises on the falling edge of the tenth ready, falls when clks rises |
 | code valid | from the rising edge of eoc until the tenth rising ready of the next conversion |
 
-The code should be registered on the rising edge of eoc. It does not change
-when clks rises or eoc falls, and it changes 1.2 to 2.5 ns before the next
-rising eoc, so a register clocked on that later edge can capture a code in
-transition.
+At tt the tenth ready rises 2.58 ns before eoc, and the code outputs have
+settled 1.86 ns before eoc rises (waveforms of `levels` at tt, schematic,
+commit d533010, eight conversions). The code should be registered on the
+rising edge of eoc. It does not change when clks rises or eoc falls, but it
+changes shortly before the next rising eoc, so a register clocked on that
+later edge can capture a code in transition.
 
 ## Building and testing
 
