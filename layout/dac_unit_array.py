@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Draw one side's DAC unit array, 16 x 16 cap_cmim units in common-centroid order with a ring of dummies."""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+MIM, VMIM, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (36, 0), (129, 0), (125, 0), (126, 0), (133, 0), (134, 0)
+LABEL = 25
+
+BITS = ["c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "cl"]
+SIGNS = {"c7": "7", "c6": "6", "c5": "5", "c4": "4", "c3": "3", "c2": "2", "c1": "1", "c0": "0", "cl": "L"}
+UNITS = 16
+
+# unit cell, lower left at the origin
+PITCH_X, PITCH_Y = 4.6, 5.0
+MIM_BOX = (1.2, 1.8, 3.4, 4.0)
+PLATE_BOX = (0.5, 0.4, 4.1, 4.6)
+ISLAND_BOX = (0.51, 0.75, 4.09, 1.25)
+CENTER_X, CENTER_Y = 2.3, 2.9
+ARM = 1.64
+VIA4_X = (1.9, 2.51)
+VIA4_Y = 0.8
+VIA3_Y = 1.0
+CUT = 0.19
+VMIM_SIZE = 0.42
+STRIP_WIDTH, STRIP_PITCH = 0.2, 0.41
+
+# vss shield on Metal4 under the gaps between plates
+SHIELD_BANDS = [(0.0, 0.5), (4.4, PITCH_Y)]
+SHIELD_COLUMNS = [(0.0, 0.26), (4.34, PITCH_X)]
+
+# rings and buses outside the field
+RING_GAP, RING_WIDTH = 0.3, 2.0
+BUS_TOP, BUS_WIDTH, BUS_PITCH = -3.2, 0.6, 1.0
+LEAD = 4.0
+
+
+def quadrant_ranks():
+    """An 8 x 8 ordered-dither matrix, so that every bit's share of a quadrant is spread over it."""
+    ranks = [[0]]
+    while len(ranks) < 8:
+        size = len(ranks)
+        grown = [[0] * 2 * size for _ in range(2 * size)]
+        for row in range(size):
+            for column in range(size):
+                base = 4 * ranks[row][column]
+                grown[row][column] = base
+                grown[row][column + size] = base + 2
+                grown[row + size][column] = base + 3
+                grown[row + size][column + size] = base + 1
+        ranks = grown
+    return ranks
+
+
+def placement():
+    """Bit of each unit, [row][column] with row 0 at the bottom."""
+    shares = [("c7", 32), ("c6", 16), ("c5", 8), ("c4", 4), ("c3", 2), ("c2", 1)]
+    order = []
+    for bit, count in shares:
+        order += [bit] * count
+    ranks = quadrant_ranks()
+    half = UNITS // 2
+    grid = [[None] * UNITS for _ in range(UNITS)]
+
+    # quadrants mirrored about both axes, rank 63 at the centre
+    for row in range(half):
+        for column in range(half):
+            rank = ranks[row][half - 1 - column]
+            bit = order[rank] if rank < len(order) else None
+            for r, c in ((row, column), (row, UNITS - 1 - column), (UNITS - 1 - row, column),
+                         (UNITS - 1 - row, UNITS - 1 - column)):
+                grid[r][c] = bit
+
+    # the four centre units: c1 on one diagonal, c0 and cl on the other
+    grid[half - 1][half - 1] = grid[half][half] = "c1"
+    grid[half - 1][half] = "c0"
+    grid[half][half - 1] = "cl"
+    return grid
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def strip_x(x0, bit):
+    return x0 + CENTER_X + (BITS.index(bit) - 4) * STRIP_PITCH
+
+
+def unit(cell, x0, y0):
+    """Plate, MIM and bottom-plate island shared by every unit and dummy."""
+    rect(cell, MIM, x0 + MIM_BOX[0], y0 + MIM_BOX[1], x0 + MIM_BOX[2], y0 + MIM_BOX[3])
+    rect(cell, METAL5, x0 + PLATE_BOX[0], y0 + PLATE_BOX[1], x0 + PLATE_BOX[2], y0 + PLATE_BOX[3])
+    rect(cell, METAL4, x0 + ISLAND_BOX[0], y0 + ISLAND_BOX[1], x0 + ISLAND_BOX[2], y0 + ISLAND_BOX[3])
+    for x in VIA4_X:
+        rect(cell, VIA4, x0 + x, y0 + VIA4_Y, x0 + x + CUT, y0 + VIA4_Y + CUT)
+    for low, high in SHIELD_BANDS:
+        rect(cell, METAL4, x0, y0 + low, x0 + PITCH_X, y0 + high)
+    for low, high in SHIELD_COLUMNS:
+        rect(cell, METAL4, x0 + low, y0, x0 + high, y0 + PITCH_Y)
+
+
+def active(cell, x0, y0, bit):
+    square(cell, VMIM, x0 + CENTER_X, y0 + CENTER_Y, VMIM_SIZE)
+    rect(cell, TOPMETAL1, x0, y0 + CENTER_Y - ARM / 2, x0 + PITCH_X, y0 + CENTER_Y + ARM / 2)
+    rect(cell, TOPMETAL1, x0 + CENTER_X - ARM / 2, y0, x0 + CENTER_X + ARM / 2, y0 + PITCH_Y)
+
+    # bottom plate down to its own bit's strip
+    x = strip_x(x0, bit)
+    rect(cell, VIA3, x - CUT / 2, y0 + VIA3_Y, x + CUT / 2, y0 + VIA3_Y + CUT)
+
+
+def dummy(cell, x0, y0, dx, dy, field):
+    """Top plate on a stub out to the vss ring, bottom plate onto the shield."""
+    offset = MIM_BOX[2] - MIM_BOX[0] - 2 * 0.36 - VMIM_SIZE
+    x, y = x0 + CENTER_X + dx * offset / 2, y0 + CENTER_Y + dy * offset / 2
+    square(cell, VMIM, x, y, VMIM_SIZE)
+    left, right, bottom, top = field
+    low_x, high_x, low_y, high_y = x - ARM / 2, x + ARM / 2, y - ARM / 2, y + ARM / 2
+    if dx:
+        low_x, high_x = (left - RING_GAP, high_x) if dx < 0 else (low_x, right + RING_GAP)
+    if dy:
+        low_y, high_y = (bottom - RING_GAP, high_y) if dy < 0 else (low_y, top + RING_GAP)
+    rect(cell, TOPMETAL1, low_x, low_y, high_x, high_y)
+    rect(cell, METAL4, x0 + 2.0, y0 + SHIELD_BANDS[0][1] - 0.01, x0 + 2.6, y0 + ISLAND_BOX[1] + 0.01)
+
+
+def ring(cell, field):
+    left, right, bottom, top = field
+    inner = (left - RING_GAP, bottom - RING_GAP, right + RING_GAP, top + RING_GAP)
+    outer = (inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
+    sides = [(outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3]),
+             (inner[0], outer[1], inner[2], inner[1]), (inner[0], inner[3], inner[2], outer[3])]
+    for side in sides:
+        for layer in (TOPMETAL1, METAL5, METAL4):
+            rect(cell, layer, *side)
+
+    # vias along the middle of each side
+    for x0, y0, x1, y1 in sides:
+        along_x = x1 - x0 > y1 - y0
+        length = (x1 - x0) if along_x else (y1 - y0)
+        middle = (y0 + y1) / 2 if along_x else (x0 + x1) / 2
+        for step in range(1, int(length / 2.0)):
+            at = (x0 if along_x else y0) + 2.0 * step
+            square(cell, TOPVIA1, *((at, middle) if along_x else (middle, at)), 0.42)
+            square(cell, VIA4, *((at, middle) if along_x else (middle, at)), CUT)
+
+    # shield reaches the Metal4 ring
+    rect(cell, METAL4, inner[0], inner[1], left, top + RING_GAP)
+    rect(cell, METAL4, right, inner[1], inner[2], inner[3])
+    rect(cell, METAL4, left, inner[1], right, bottom)
+    rect(cell, METAL4, left, top, right, inner[3])
+    return outer
+
+
+def draw(grid):
+    library = gdstk.Library("lentriadc", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("dac_unit_array")
+    count = UNITS + 2
+    field = (0.0, count * PITCH_X, 0.0, count * PITCH_Y)
+    outer = ring(cell, field)
+
+    # units and dummies
+    for row in range(count):
+        for column in range(count):
+            x0, y0 = column * PITCH_X, row * PITCH_Y
+            unit(cell, x0, y0)
+            dx = -1 if column == 0 else 1 if column == count - 1 else 0
+            dy = -1 if row == 0 else 1 if row == count - 1 else 0
+            if dx or dy:
+                dummy(cell, x0, y0, dx, dy, field)
+            else:
+                active(cell, x0, y0, grid[row - 1][column - 1])
+
+    # strips under each column, each ending on its own bus below the ring
+    bus_y = {bit: BUS_TOP - index * BUS_PITCH for index, bit in enumerate(BITS)}
+    for column in range(1, count - 1):
+        for bit in BITS:
+            x = strip_x(column * PITCH_X, bit)
+            low = bus_y[bit] - BUS_WIDTH / 2 + 0.1
+            rect(cell, METAL3, x - STRIP_WIDTH / 2, low - 0.05, x + STRIP_WIDTH / 2, field[3] - PITCH_Y)
+            rect(cell, VIA2, x - CUT / 2, low, x + CUT / 2, low + CUT)
+
+    # buses and ports
+    bus_left = outer[0] - LEAD
+    for bit, y in bus_y.items():
+        rect(cell, METAL2, bus_left, y - BUS_WIDTH / 2, field[1] - PITCH_X, y + BUS_WIDTH / 2)
+        cell.add(gdstk.Label(bit, (bus_left + 0.5, y), layer=METAL2[0], texttype=LABEL))
+    cell.add(gdstk.Label("vss", (outer[0] + 1.0, (outer[1] + outer[3]) / 2), layer=TOPMETAL1[0], texttype=LABEL))
+
+    # top plate up to TopMetal2 at a centre unit, out over the ring
+    x, y = (UNITS // 2 + 1) * PITCH_X + CENTER_X, (UNITS // 2 + 1) * PITCH_Y + CENTER_Y
+    square(cell, TOPMETAL1, x, y, 2.0)
+    square(cell, TOPVIA2, x, y, 0.9)
+    rect(cell, TOPMETAL2, x - 1.0, y - 1.0, x + 1.0, outer[3] + LEAD)
+    cell.add(gdstk.Label("top", (x, outer[3] + LEAD - 1.0), layer=TOPMETAL2[0], texttype=LABEL))
+    return library
+
+
+def write_map(grid, path):
+    lines = ["# generated by layout/dac_unit_array.py, bit of each unit seen from above, d for a dummy"]
+    ring_row = " ".join(["d"] * (UNITS + 2))
+    lines.append(ring_row)
+    for row in reversed(grid):
+        lines.append(" ".join(["d", *(SIGNS[bit] for bit in row), "d"]))
+    lines.append(ring_row)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
+    parser.add_argument("--map", type=Path, help="also write the placement map here")
+    options = parser.parse_args()
+
+    grid = placement()
+    counts = {bit: sum(row.count(bit) for row in grid) for bit in BITS}
+    expected = {"c7": 128, "c6": 64, "c5": 32, "c4": 16, "c3": 8, "c2": 4, "c1": 2, "c0": 1, "cl": 1}
+    if counts != expected:
+        raise SystemExit(f"placement gives {counts}")
+
+    options.out.mkdir(parents=True, exist_ok=True)
+    draw(grid).write_gds(options.out / "dac_unit_array.gds")
+    write_map(grid, options.out / "dac_unit_array.map")
+    if options.map:
+        write_map(grid, options.map)
+
+
+if __name__ == "__main__":
+    main()
