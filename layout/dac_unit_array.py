@@ -17,22 +17,23 @@ SIGNS = {"c7": "7", "c6": "6", "c5": "5", "c4": "4", "c3": "3", "c2": "2", "c1":
 UNITS = 16
 
 # unit cell, lower left at the origin
-PITCH_X, PITCH_Y = 4.6, 5.0
-MIM_BOX = (1.2, 1.8, 3.4, 4.0)
-PLATE_BOX = (0.5, 0.4, 4.1, 4.6)
-ISLAND_BOX = (0.51, 0.75, 4.09, 1.25)
-CENTER_X, CENTER_Y = 2.3, 2.9
+PITCH_X, PITCH_Y = 4.34, 4.5
+MIM_BOX = (1.07, 1.55, 3.27, 3.75)
+PLATE_BOX = (0.15, 0.15, 4.19, 4.35)
+ISLAND_BOX = (0.38, 0.5, 3.96, 1.0)
+CENTER_X, CENTER_Y = 2.17, 2.65
 ARM = 1.64
-VIA4_X = (1.9, 2.51)
-VIA4_Y = 0.8
-VIA3_Y = 1.0
+VIA4_X = (1.77, 2.38)
+VIA4_Y = 0.55
+VIA3_Y = 0.75
 CUT = 0.19
 VMIM_SIZE = 0.42
+INNER = VMIM_SIZE / 2 + 0.42
 STRIP_WIDTH, STRIP_PITCH = 0.2, 0.41
 
 # vss shield on Metal4 under the gaps between plates
-SHIELD_BANDS = [(0.0, 0.5), (4.4, PITCH_Y)]
-SHIELD_COLUMNS = [(0.0, 0.26), (4.34, PITCH_X)]
+SHIELD_BANDS = [(0.0, 0.26), (4.15, PITCH_Y)]
+SHIELD_COLUMNS = [(0.0, 0.17), (4.17, PITCH_X)]
 
 # rings and buses outside the field
 RING_GAP, RING_WIDTH = 0.3, 2.0
@@ -110,8 +111,9 @@ def unit(cell, x0, y0):
 
 def active(cell, x0, y0, bit):
     square(cell, VMIM, x0 + CENTER_X, y0 + CENTER_Y, VMIM_SIZE)
-    rect(cell, TOPMETAL1, x0, y0 + CENTER_Y - ARM / 2, x0 + PITCH_X, y0 + CENTER_Y + ARM / 2)
-    rect(cell, TOPMETAL1, x0 + CENTER_X - ARM / 2, y0, x0 + CENTER_X + ARM / 2, y0 + PITCH_Y)
+    square(cell, TOPMETAL1, x0 + CENTER_X, y0 + CENTER_Y, 2.0)
+    square(cell, TOPVIA2, x0 + CENTER_X, y0 + CENTER_Y, 0.9)
+    rect(cell, TOPMETAL2, x0, y0 + CENTER_Y - 1.0, x0 + PITCH_X, y0 + CENTER_Y + 1.0)
 
     # bottom plate down to its own bit's strip
     x = strip_x(x0, bit)
@@ -125,12 +127,16 @@ def dummy(cell, x0, y0, dx, dy, field):
     square(cell, VMIM, x, y, VMIM_SIZE)
     left, right, bottom, top = field
     low_x, high_x, low_y, high_y = x - ARM / 2, x + ARM / 2, y - ARM / 2, y + ARM / 2
+
+    # the inner edge stays near its via to keep TopMetal1 space to the active arms
+    low_x, high_x = (low_x, x + INNER) if dx < 0 else (x - INNER, high_x) if dx > 0 else (low_x, high_x)
+    low_y, high_y = (low_y, y + INNER) if dy < 0 else (y - INNER, high_y) if dy > 0 else (low_y, high_y)
     if dx:
         low_x, high_x = (left - RING_GAP, high_x) if dx < 0 else (low_x, right + RING_GAP)
     if dy:
         low_y, high_y = (bottom - RING_GAP, high_y) if dy < 0 else (low_y, top + RING_GAP)
     rect(cell, TOPMETAL1, low_x, low_y, high_x, high_y)
-    rect(cell, METAL4, x0 + 2.0, y0 + SHIELD_BANDS[0][1] - 0.01, x0 + 2.6, y0 + ISLAND_BOX[1] + 0.01)
+    rect(cell, METAL4, x0 + CENTER_X - 0.3, y0 + SHIELD_BANDS[0][1] - 0.01, x0 + CENTER_X + 0.3, y0 + ISLAND_BOX[1] + 0.01)
 
 
 def ring(cell, field):
@@ -196,11 +202,9 @@ def draw(grid):
         cell.add(gdstk.Label(bit, (bus_left + 0.5, y), layer=METAL2[0], texttype=LABEL))
     cell.add(gdstk.Label("vss", (outer[0] + 1.0, (outer[1] + outer[3]) / 2), layer=TOPMETAL1[0], texttype=LABEL))
 
-    # top plate up to TopMetal2 at a centre unit, out over the ring
-    x, y = (UNITS // 2 + 1) * PITCH_X + CENTER_X, (UNITS // 2 + 1) * PITCH_Y + CENTER_Y
-    square(cell, TOPMETAL1, x, y, 2.0)
-    square(cell, TOPVIA2, x, y, 0.9)
-    rect(cell, TOPMETAL2, x - 1.0, y - 1.0, x + 1.0, outer[3] + LEAD)
+    # rows joined over one centre column
+    x = (UNITS // 2) * PITCH_X + CENTER_X
+    rect(cell, TOPMETAL2, x - 1.0, PITCH_Y + CENTER_Y - 1.0, x + 1.0, outer[3] + LEAD)
     cell.add(gdstk.Label("top", (x, outer[3] + LEAD - 1.0), layer=TOPMETAL2[0], texttype=LABEL))
     return library
 
