@@ -3,7 +3,7 @@ CONFIG := signoff/lentriadc.toml
 LOGIC := build/logic
 CORNER ?= tt
 
-.PHONY: all logic levels figure test pytest rtl-test signoff sizing array benches clean
+.PHONY: all logic levels figure test pytest rtl-test signoff sizing array benches layout layout-map layout-figure clean
 
 all: levels
 
@@ -21,6 +21,21 @@ array: spice/dac_unit_array.spice
 
 spice/dac_unit_array.spice: scripts/gen_dac_array.py
 	$(PYTHON) scripts/gen_dac_array.py
+
+GDS := build/gds/dac_unit_array.gds
+
+layout: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
+$(GDS): layout/dac_unit_array.py
+	$(PYTHON) layout/dac_unit_array.py
+
+# the committed map, which signoff compares with the built one
+layout-map:
+	$(PYTHON) layout/dac_unit_array.py --map layout/dac_unit_array.map
+
+layout-figure: $(GDS)
+	$(PYTHON) layout/plot_array.py $(GDS) doc/figures/dac_unit_array.png
 
 benches: benches/ripple.sp benches/power.sp
 
@@ -46,7 +61,7 @@ pytest:
 sizing:
 	$(PYTHON) sizing/gmid.py
 
-signoff: logic
+signoff: logic layout
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
