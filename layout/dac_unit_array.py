@@ -8,6 +8,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 
+ACTIV, PSD, CONT, METAL1, VIA1 = (1, 0), (14, 0), (6, 0), (8, 0), (19, 0)
 METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 MIM, VMIM, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (36, 0), (129, 0), (125, 0), (126, 0), (133, 0), (134, 0)
 LABEL = 25
@@ -167,6 +168,35 @@ def ring(cell, field):
     return outer
 
 
+def substrate_tie(cell, outer, bottom):
+    """p+ ring under the Metal4 ring, so that the substrate is vss."""
+    width, gap = 1.0, 0.6
+    x0, x1, y0, y1 = outer[0] - gap - width, outer[2] + gap + width, bottom - gap - width, outer[3] + gap + width
+    sides = [(x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1), (x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1)]
+    for low_x, low_y, high_x, high_y in sides:
+        rect(cell, ACTIV, low_x, low_y, high_x, high_y)
+        rect(cell, METAL1, low_x, low_y, high_x, high_y)
+        rect(cell, PSD, low_x - 0.3, low_y - 0.3, high_x + 0.3, high_y + 0.3)
+        along_x = high_x - low_x > high_y - low_y
+        start, stop = (low_x, high_x) if along_x else (low_y, high_y)
+        middle = (low_y + high_y) / 2 if along_x else (low_x + high_x) / 2
+        for step in range(int((stop - start - 2 * width) / 0.5) + 1):
+            at = start + width + 0.5 * step
+            square(cell, CONT, *((at, middle) if along_x else (middle, at)), 0.16)
+
+    # up to Metal4 on the three sides that the buses leave free
+    for low_x, low_y, high_x, high_y in ((x0, outer[1], outer[0], y1), (outer[2], outer[1], x1, y1), (x0, outer[3], x1, y1)):
+        rect(cell, METAL4, low_x, low_y, high_x, high_y)
+    stacks = [(x0 + width / 2, y) for y in range(round(outer[1]) + 1, round(y1) - 1, 2)]
+    stacks += [(x1 - width / 2, y) for y in range(round(outer[1]) + 1, round(y1) - 1, 2)]
+    stacks += [(x, y1 - width / 2) for x in range(round(x0) + 2, round(x1) - 1, 2)]
+    for x, y in stacks:
+        for layer in (VIA1, VIA2, VIA3):
+            square(cell, layer, x, y, CUT)
+        for layer in (METAL2, METAL3):
+            square(cell, layer, x, y, 0.5)
+
+
 def draw(grid):
     library = gdstk.Library("lentriadc", unit=1e-6, precision=1e-9)
     cell = library.new_cell("dac_unit_array")
@@ -200,6 +230,7 @@ def draw(grid):
     for bit, y in bus_y.items():
         rect(cell, METAL2, bus_left, y - BUS_WIDTH / 2, field[1] - PITCH_X, y + BUS_WIDTH / 2)
         cell.add(gdstk.Label(bit, (bus_left + 0.5, y), layer=METAL2[0], texttype=LABEL))
+    substrate_tie(cell, outer, min(bus_y.values()) - BUS_WIDTH / 2)
     cell.add(gdstk.Label("vss", (outer[0] + 1.0, (outer[1] + outer[3]) / 2), layer=TOPMETAL1[0], texttype=LABEL))
 
     # rows joined over one centre column
