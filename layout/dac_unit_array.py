@@ -30,7 +30,8 @@ VIA3_Y = 0.75
 CUT = 0.19
 VMIM_SIZE = 0.42
 INNER = VMIM_SIZE / 2 + 0.42
-STRIP_WIDTH, STRIP_PITCH = 0.2, 0.41
+STRIP_WIDTH = 0.2
+STRIP_SPAN = (0.53, 3.81)
 
 # vss shield on Metal4 under the gaps between plates
 SHIELD_BANDS = [(0.0, 0.26), (4.15, PITCH_Y)]
@@ -38,7 +39,7 @@ SHIELD_COLUMNS = [(0.0, 0.17), (4.17, PITCH_X)]
 
 # rings and buses outside the field
 RING_GAP, RING_WIDTH = 0.3, 2.0
-BUS_TOP, BUS_WIDTH, BUS_PITCH = -3.2, 0.6, 1.0
+BUS_TOP, BUS_WIDTH, BUS_PITCH = -3.2, 0.6, 1.6
 LEAD = 4.0
 
 
@@ -93,8 +94,21 @@ def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def strip_x(x0, bit):
-    return x0 + CENTER_X + (BITS.index(bit) - 4) * STRIP_PITCH
+def strips(grid):
+    """x of each bit's strip under each column, in the cell, spread over the plate.
+
+    A column carries only the strips of the bits that it holds, and no strip
+    runs beside another at minimum space, because the coupling between
+    bottom plates loads the small bits' drivers.
+    """
+    found = {}
+    for column in range(UNITS):
+        held = [bit for bit in BITS if any(row[column] == bit for row in grid)]
+        low, high = STRIP_SPAN
+        step = (high - low) / (len(held) - 1) if len(held) > 1 else 0
+        for index, bit in enumerate(held):
+            found[column, bit] = round(low + index * step, 2) if len(held) > 1 else CENTER_X
+    return found
 
 
 def unit(cell, x0, y0):
@@ -110,14 +124,14 @@ def unit(cell, x0, y0):
         rect(cell, METAL4, x0 + low, y0, x0 + high, y0 + PITCH_Y)
 
 
-def active(cell, x0, y0, bit):
+def active(cell, x0, y0, strip):
     square(cell, VMIM, x0 + CENTER_X, y0 + CENTER_Y, VMIM_SIZE)
     square(cell, TOPMETAL1, x0 + CENTER_X, y0 + CENTER_Y, 2.0)
     square(cell, TOPVIA2, x0 + CENTER_X, y0 + CENTER_Y, 0.9)
     rect(cell, TOPMETAL2, x0, y0 + CENTER_Y - 1.0, x0 + PITCH_X, y0 + CENTER_Y + 1.0)
 
     # bottom plate down to its own bit's strip
-    x = strip_x(x0, bit)
+    x = x0 + strip
     rect(cell, VIA3, x - CUT / 2, y0 + VIA3_Y, x + CUT / 2, y0 + VIA3_Y + CUT)
 
 
@@ -203,6 +217,7 @@ def draw(grid):
     count = UNITS + 2
     field = (0.0, count * PITCH_X, 0.0, count * PITCH_Y)
     outer = ring(cell, field)
+    place = strips(grid)
 
     # units and dummies
     for row in range(count):
@@ -214,21 +229,24 @@ def draw(grid):
             if dx or dy:
                 dummy(cell, x0, y0, dx, dy, field)
             else:
-                active(cell, x0, y0, grid[row - 1][column - 1])
+                bit = grid[row - 1][column - 1]
+                active(cell, x0, y0, place[column - 1, bit])
 
-    # strips under each column, each ending on its own bus below the ring
+    # strips from the highest unit of their bit down to their own bus below the ring
     bus_y = {bit: BUS_TOP - index * BUS_PITCH for index, bit in enumerate(BITS)}
-    for column in range(1, count - 1):
-        for bit in BITS:
-            x = strip_x(column * PITCH_X, bit)
-            low = bus_y[bit] - BUS_WIDTH / 2 + 0.1
-            rect(cell, METAL3, x - STRIP_WIDTH / 2, low - 0.05, x + STRIP_WIDTH / 2, field[3] - PITCH_Y)
-            rect(cell, VIA2, x - CUT / 2, low, x + CUT / 2, low + CUT)
+    reach = {bit: 0.0 for bit in BITS}
+    for (column, bit), strip in place.items():
+        x = (column + 1) * PITCH_X + strip
+        highest = max(row for row in range(UNITS) if grid[row][column] == bit) + 1
+        low = bus_y[bit] - BUS_WIDTH / 2 + 0.1
+        rect(cell, METAL3, x - STRIP_WIDTH / 2, low - 0.05, x + STRIP_WIDTH / 2, highest * PITCH_Y + ISLAND_BOX[3])
+        rect(cell, VIA2, x - CUT / 2, low, x + CUT / 2, low + CUT)
+        reach[bit] = max(reach[bit], x + 0.5)
 
     # buses and ports
     bus_left = outer[0] - LEAD
     for bit, y in bus_y.items():
-        rect(cell, METAL2, bus_left, y - BUS_WIDTH / 2, field[1] - PITCH_X, y + BUS_WIDTH / 2)
+        rect(cell, METAL2, bus_left, y - BUS_WIDTH / 2, reach[bit], y + BUS_WIDTH / 2)
         cell.add(gdstk.Label(bit, (bus_left + 0.5, y), layer=METAL2[0], texttype=LABEL))
     substrate_tie(cell, outer, min(bus_y.values()) - BUS_WIDTH / 2)
     cell.add(gdstk.Label("vss", (outer[0] + 1.0, (outer[1] + outer[3]) / 2), layer=TOPMETAL1[0], texttype=LABEL))
