@@ -262,3 +262,144 @@ Settle deck stopped again with a shorter settle delay
    truncation-error tolerance (``trtol=1``) and trapezoidal integration each
    let it finish. The settle deck now holds its step to 0.1 ns, which costs
    about twice the time of the free run.
+
+DAC unit array layout
+---------------------
+
+One side's array is drawn by ``layout/dac_unit_array.py``. The 256 units of
+2.2 x 2.2 um sit on a pitch of 4.34 x 4.5 um inside a ring of 68 dummies, in
+a common-centroid order: an 8 x 8 ordered-dither matrix fills one quadrant and
+is mirrored about both axes, so every bit of four or more units has the same
+share in each quadrant, C1 takes one diagonal of the four centre units and C0
+and CL the other. Each unit's Metal5 plate drops through two Via4 in a tab,
+0.81 um clear of the MIM, onto a Metal4 bar and through one Via3 onto the
+Metal3 strip of its bit. A column carries only the strips of the bits that it
+holds, spread across the plate width, and every gap between plates has a vss
+Metal4 shield above the strips. The top plate is a TopMetal1 pad inside each
+MIM, a TopVia2 and a TopMetal2 strip along each row, joined by one TopMetal2
+spine over the centre column that is also the ``top`` port. The bit buses are
+Metal2 below the array, and a p+ ring under the vss ring ties the substrate.
+
+The figures below come from the extracted layout (Magic, capacitance only),
+``signoff run signoff/dac_unit_array.toml`` at commit 46cb1ea, bench
+``dac_array``. The array's own top-plate capacitance to vss scales the DAC
+full scale by a = Ctotal/(Ctotal + Cpar). The input full scale follows from a
+as in the architecture, with C3 tracking the input, and leaves out the
+comparator and sampler, which the whole-converter benches add.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - top-plate capacitance to vss (fF)
+     - 26.0
+     - 26.0
+     - 26.0
+   * - the same, share of the array (%), limit 1.5
+     - 1.27
+     - 1.17
+     - 1.40
+   * - array, sum of the nine bits (fF)
+     - 2044
+     - 2229
+     - 1858
+   * - a, from the array alone
+     - 0.9874
+     - 0.9885
+     - 0.9862
+   * - input full scale, a·Vref/(1 - a·8/256) (V)
+     - 1.019
+     - 1.020
+     - 1.018
+   * - C7/C0
+     - 127.62
+     - 127.65
+     - 127.58
+   * - C6/C0, C5/C0, C4/C0
+     - 63.74, 31.94, 15.96
+     - 63.77, 31.94, 15.96
+     - 63.72, 31.93, 15.96
+   * - C3/C0, C2/C0, C1/C0, CL/C0
+     - 7.988, 3.989, 1.999, 0.9994
+     - 7.989, 3.990, 1.999, 0.9995
+     - 7.987, 3.988, 1.999, 0.9994
+   * - worst bit off its share of the array (%)
+     - 0.30
+     - 0.27
+     - 0.33
+
+The 3% budget of the architecture covers everything on a top plate besides
+the array, so the array's own row is held to half of it, and the comparator,
+the samplers and the route to the comparator share the rest. C7 lies on its
+share of the array to 0.01%. The single centre units C0 and CL carry about
+0.3% more fringe than the mean unit, which is 0.006 LSB of a 2 LSB step.
+Each unit takes 0.37 to 0.40 fF of fringe from the TopMetal1 pad and
+TopMetal2 strip above its own plate, so it is 7.98 fF at tt, of which the
+kit's cap_cmim model gives 7.61 fF. DRC in the kit's KLayout deck finds no violation, LVS matches 256
+devices and 11 ports, and the planted fault ``c5_unit_on_c4`` fails LVS.
+``layout/rules.py`` passes: there is no N+ active in the array (LU.b has no
+shapes to examine and one substrate tie), and Metal2 to Metal5 have 137, 128,
+257 and 325 shapes wider than 0.39 um with no space under 0.24 um. Nothing is
+wider than 10 um on Metal1 to Metal5 or wider than 5 um on TopMetal2.
+
+The kit's density deck, run once alone on the array of commit 46cb1ea,
+reports Metal5 at 65.8% against the global maximum of 60%, and Activ, GatPoly,
+Metal1 to Metal4, TopMetal1 and TopMetal2 below their minimum. These are global and 800 um window rules, so they are
+judged on the chip with its fill. The array alone is not a finished tile and
+its configuration does not ask for density. Antenna rules are not run.
+Wire resistance is not extracted. The longest bottom-plate path, a C7 strip
+(about 35 ohm over 64 fF) and the C7 bus (about 12 ohm over 1 pF), gives time
+constants near 12 ps against the 20 ns settle delay.
+
+MSB settling with the extracted array, ``signoff sim signoff/lentriadc.toml
+settle --corner slow``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array in the run
+     - msb_error (LSB)
+     - settle time up, down (ns)
+   * - schematic with wire estimates, commit 152542d (``--schematic``)
+     - 0.012
+     - 2.27, 2.25
+   * - extracted, layout of commit 3b23a98, nine strips at minimum space
+     - 0.131
+     - 9.05, 8.91
+   * - extracted, commit 46cb1ea, strips spread
+     - 0.0066
+     - 4.45, 4.48
+
+Top corner dummies broke TM1.b
+   The first layout had two TM1.b errors at the top corners. A corner dummy's
+   TopMetal1 stub ran sideways to the vss ring and passed 1.05 um under the
+   ring's top side. A corner dummy's TopMetal1 now fills the corner of the
+   ring.
+
+Top-plate capacitance of a TopMetal1 grid
+   The first layout joined the top plates with a grid of 1.64 um TopMetal1
+   arms over 1.0 and 0.8 um gaps between plates. The extraction gave 76.7 fF
+   of top plate to vss and substrate, 3.9% of the array, because each arm
+   crossing a gap sees the Metal4 shield and its fringe, and the outer strips
+   were exposed beside the plates. Gaps of 0.3 um over a full shield gave
+   42.8 fF. Replacing the column arms with a TopMetal2 spine gave 31.0 fF, and
+   moving the row arms to TopMetal2 as well, with TopMetal1 only as a pad
+   inside each MIM, gave 26.0 fF (1.27%).
+
+Bottom-plate strips coupled the small bits
+   With the extracted array the MSB settled in 9 ns instead of 2.3 ns, and
+   msb_error rose from 0.012 to 0.131 LSB at slow. Nine Metal3 strips ran at
+   minimum space under every column, so neighbouring bits were coupled by
+   300 to 460 fF, and C0, sized for one unit, drove 630 fF of strips. Each
+   column now carries only its own bits' strips, spread across the plate, and
+   each strip ends at the highest unit of its bit. C0 sees 18 fF of wiring and
+   msb_error is 0.0066 LSB. About 200 fF remains between C6 and C7, from the
+   sides of neighbouring plates 0.3 um apart, which a wider pitch would trade
+   for top-plate capacitance.
+
+Strips off the 5 nm grid
+   Spreading the strips evenly put some Metal3, Via2 and Via3 off the 5 nm
+   drawing grid. Strip centres are now rounded to 10 nm.
