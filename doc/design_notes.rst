@@ -280,6 +280,11 @@ MIM, a TopVia2 and a TopMetal2 strip along each row, joined by one TopMetal2
 spine over the centre column that is also the ``top`` port. The bit buses are
 Metal2 below the array, and a p+ ring under the vss ring ties the substrate.
 
+.. figure:: figures/dac_unit_array.png
+
+   The drawn array of commit 46cb1ea (``make layout-figure``), buses at the
+   bottom left and the TopMetal2 spine to the ``top`` port at the top.
+
 The figures below come from the extracted layout (Magic, capacitance only),
 ``signoff run signoff/dac_unit_array.toml`` at commit 46cb1ea, bench
 ``dac_array``. The array's own top-plate capacitance to vss scales the DAC
