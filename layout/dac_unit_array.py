@@ -24,6 +24,7 @@ PLATE_BOX = (0.15, 0.15, 4.19, 4.35)
 ISLAND_BOX = (0.38, 0.5, 3.96, 1.0)
 CENTER_X, CENTER_Y = 2.17, 2.65
 ARM = 1.64
+# via4 keeps 0.81 um from the mim, which magic's rules ask of a bottom-plate contact (MIM.i)
 VIA4_X = (1.77, 2.38)
 VIA4_Y = 0.55
 VIA3_Y = 0.75
@@ -143,7 +144,7 @@ def dummy(cell, x0, y0, dx, dy, field):
     left, right, bottom, top = field
     low_x, high_x, low_y, high_y = x - ARM / 2, x + ARM / 2, y - ARM / 2, y + ARM / 2
 
-    # the inner edge stays near its via to keep TopMetal1 space to the active arms
+    # the inner edge stays near its via to keep TopMetal1 space to the active pads
     low_x, high_x = (low_x, x + INNER) if dx < 0 else (x - INNER, high_x) if dx > 0 else (low_x, high_x)
     low_y, high_y = (low_y, y + INNER) if dy < 0 else (y - INNER, high_y) if dy > 0 else (low_y, high_y)
     if dx:
