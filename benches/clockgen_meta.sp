@@ -36,7 +36,9 @@ xcount2 q2 q2n q1n q2n clksb vddl 0 sg13g2_dfrbp_1
 xcount3 q3 q3n q2n q3n clksb vddl 0 sg13g2_dfrbp_1
 xeoc eoc q3 q1 vddl 0 sg13g2_and2_1
 
-.option method=gear reltol=1e-4 noopiter
+* without a shunt the transient stopped at ff, 1.32 V, 85 C (time step too small at clks).
+* 1 Tohm on every node, as in the converter decks, lets it finish
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .save v(clks) v(compclk) v(ready) v(decision) v(outp) v(outn) v(inp) v(inn)
 .control
 let th = vsupply/2

@@ -226,6 +226,271 @@ Both directions rose with the half-width PMOS. Each MSB step drives one side
 to Vref and the other to ground, so a weak Vref switch slows both directions,
 and the figure cannot single out the Vref direction as the plan expected.
 
+Reference ground and power-up
+-----------------------------
+
+Ground bounce reached the top plates
+   Every driver's low level was the shared vss, and vref and vcm were
+   decoupled to it, so a move d of the chip's ground against the board moved
+   the top plates by a(G_P - G_N)/256 d, with G the units on ground on each
+   side. At mid-scale that difference is one unit, so the supply-ripple
+   bench could not see it. The ``bounce`` bench (30 mVpp at 8 MHz between
+   the chip's vss and node 0, 1 ns edges, phase stepped by 1/8 of a period
+   per conversion, eight conversions at the level for code 960) gave codes
+   954 to 967, a spread of 13 LSB, on the design before the change
+   (``signoff sim`` of ``bounce`` at tt on a copy of commit 799cfe6 with the
+   deck minus its reference ground, schematic). The drivers' low level and
+   the vref and vcm decoupling are now on a reference ground port of their
+   own, fed like vref through 20 ohm and 1 nH. The same bench gives code 962
+   in all eight conversions, a spread of 0 LSB (``signoff sim`` of ``bounce``
+   at tt on commit d533010, schematic).
+
+Unbootstrapped first conversion
+   The boost capacitors charge only in hold, and the samplers tracked while
+   reset was held with clks high, so the first track after power-up had a
+   switch gate near vdd minus a PMOS threshold. Every whole-converter deck
+   discarded its first conversion and never saw it. The samplers now hold
+   while reset is asserted, so the boost capacitors charge before the first
+   track. ``levels`` starts from a supply ramp with the boost capacitors
+   empty and counts its first conversion, at the level for code 1016, which
+   gave 1016 (``signoff sim`` of ``levels`` at tt on commit d533010,
+   schematic).
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest bench and ``settle`` ran once at the four crossings
+that the ranges allow (``make crossings`` on commit d533010, schematic, the
+``clockgen_meta`` case at ff, 1.32 V, 85 C again after the fix below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ff_low_hot
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - ss_low_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ss_cold_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+
+The table is written by ``scripts/crossings_table.py`` from the logs of that
+run. A row that binds at slow only is judged at every crossing as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - Limit
+     - Binds at
+     - ff_low_hot
+     - ss_low_hot
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - ``settle_delay_low``
+     - ns
+     - at least 20
+     - slow
+     - **16.91 missed**
+     - 27.49
+     - 20.63
+     - 22.61
+   * - ``settle_delay_high``
+     - ns
+     - at most 30
+     - slow
+     - 16.94
+     - 27.5
+     - 20.63
+     - 22.63
+   * - ``ten_bits``
+     - ns
+     - at most 400
+     - every corner
+     - 173.9
+     - 281.6
+     - 217.5
+     - 224.8
+   * - ``decision_setup``
+     - ns
+     - at least 0.3
+     - every corner
+     - 0.9354
+     - 1.45
+     - 1.232
+     - 1.093
+   * - ``clockgen_energy``
+     - pJ
+     - at most 1
+     - every corner
+     - 0.4491
+     - 0.4161
+     - 0.3802
+     - 0.8618
+   * - ``metastable_ready``
+     - -
+     - at most 0
+     - every corner
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``metastable_decision``
+     - -
+     - at most 0
+     - every corner
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``decision_hold``
+     - ns
+     - at least 1.5
+     - every corner
+     - 16.93
+     - 27.49
+     - 20.63
+     - 22.62
+   * - ``comparator_offset_stretch``
+     - mV
+     - at most 1.953
+     - every corner
+     - **5.28 missed**
+     - **4.406 missed**
+     - **3.804 missed**
+     - **4.618 missed**
+   * - ``comparator_decision``
+     - ns
+     - at most 3
+     - every corner
+     - 0.5814
+     - 0.9399
+     - 0.9048
+     - 0.5592
+   * - ``comparator_noise``
+     - LSB
+     - at most 0.15
+     - every corner
+     - 0.12
+     - 0.1178
+     - 0.08136
+     - 0.111
+   * - ``sampler_ron``
+     - ohm
+     - at most 200
+     - slow
+     - 144.5
+     - 172.3
+     - 183.7
+     - 94.4
+   * - ``sampler_settle``
+     - LSB
+     - at most 0.1
+     - every corner
+     - 0.0002233
+     - 5.12e-05
+     - 1.989e-05
+     - 0.0002831
+   * - ``sampler_pedestal``
+     - LSB
+     - at most 1
+     - every corner
+     - 0.1284
+     - 0.283
+     - 0.08393
+     - 0.2513
+   * - ``sampler_stress``
+     - V
+     - at most 1.6
+     - every corner
+     - 1.396
+     - 1.499
+     - 1.548
+     - 1.491
+   * - ``msb_settling``
+     - LSB
+     - at most 0.5
+     - slow
+     - 0.01044
+     - 0.009779
+     - 0.007578
+     - 0.01055
+   * - ``c3_path_ron``
+     - ohm
+     - at most 70000
+     - every corner
+     - 1967
+     - 7101
+     - 3.946e+04
+     - 1150
+   * - ``c3_open_after_sample``
+     - ns
+     - at least 0
+     - every corner
+     - 0.5283
+     - 0.6807
+     - 0.554
+     - 0.3963
+   * - ``c3_vcm_after_open``
+     - ns
+     - at least 0
+     - every corner
+     - 0.117
+     - 0.183
+     - 0.187
+     - 0.0786
+   * - ``c3_input_after_vcm``
+     - ns
+     - at least 0
+     - every corner
+     - 0.1197
+     - 0.1467
+     - 0.0594
+     - 0.0966
+   * - ``c3_vcm_settle``
+     - ns
+     - at most 20
+     - every corner
+     - 1.228
+     - 2.562
+     - 4.308
+     - 0.83
+
+Every binding row holds at every crossing. The settle delay window binds at
+slow only; at ff with 1.08 V it is 16.9 ns, as at the fast corner, and the
+MSB still settles to 0.010 LSB there. At ss, -40 C with bcs passives the
+timer's RC shrinks, as expected, but the delay stays at 20.6 ns, inside the
+window, and the MSB settles to 0.0076 LSB, so the timer is unchanged. The
+sampler's on-resistance is worst at ss, -40 C with bcs passives (184 ohm),
+not hot (172 ohm at ss, 1.08 V, 85 C). The comparator offset misses its
+stretch row at every crossing, as at every corner.
+
+Clock generator bench stopped at ff, 1.32 V, 85 C
+   ``clockgen_meta`` stopped with a time step too small at clks, 223 ns into
+   its first conversion. A shunt of 1 Tohm on every node, a tighter
+   truncation-error tolerance and a step held to 0.1 ns each let it finish
+   with the same figures (decision hold 22.6 ns). The bench now takes the
+   shunt that the converter decks already use.
+
 Run times
 ---------
 

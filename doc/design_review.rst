@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, with only the
 requirements and the plan in hand. Each finding below was shown with a concrete
 failing case. A second reading of the plan and the specification added the
-cases R2-1 to R2-4. The table gives the fix now in the design, or the reason
+cases R2-1 to R2-4, and a reading of the netlists, benches and documents of
+the converter as built added R3-1 to R3-8. The table gives the fix now in the design, or the reason
 there is none, and the test or run that covers it.
 
 .. list-table::
@@ -24,9 +25,9 @@ there is none, and the test or run that covers it.
      - The planted settling fault is the C7 drivers instanced with the C0
        width (time constant about 120 ns). The half-length line is run once
        and its residue recorded.
-     - Fault ``c7_driver_c0_width`` on ``msb_settling`` at slow. On the
-       schematic the row gives 0.013 LSB clean and 6.7 LSB under the fault
-       (``signoff run`` on a clean clone of commit 42f514d).
+     - Fault ``c7_driver_c0_width`` on ``msb_settling`` at slow, in every
+       ``signoff run``. The half-length line's record is in the design
+       notes.
    * - 2
      - Exchanging two units of C7 and C5 in the layout still matches in LVS,
        because netgen merges parallel capacitors and compares within 1%.
@@ -77,9 +78,8 @@ there is none, and the test or run that covers it.
      - moderate
      - ``settle`` runs both DACs, both driver sets, the comparator and the
        clock generator and steps the MSB in each direction.
-     - ``settle`` prints both directions. At slow on the schematic they are
-       0.012 LSB (up) and 0.013 LSB (down) (``signoff sim`` of ``settle`` at
-       slow on commit 83abd6d).
+     - ``settle`` prints both directions; the worse one is in the README's
+       results table.
    * - 8
      - The noise budget's own terms give 59.4 dB, not 61 dB.
      - moderate
@@ -99,9 +99,8 @@ there is none, and the test or run that covers it.
      - The model-moving fault aims at ``sndr_slow`` (10 runs). Each model
        sample simulates only what mismatch moves. ``minutes`` is set on the
        long benches.
-     - ``levels`` at slow took 19 min 38 s alone, and the whole ``.ci/run``
-       with ``signoff run`` 30 min 24 s on 8 cores (189 CPU minutes) on a
-       clean clone of commit 42f514d, both in the design notes.
+     - ``.ci/run`` prints its own CPU time, which must stay within 120
+       minutes. The run times are in the design notes.
    * - 11
      - A planted fault in the schematic of the DAC array stops working once
        the extracted array replaces it.
@@ -131,8 +130,9 @@ there is none, and the test or run that covers it.
        ready rises until the next comparison resolves. Its measured arrival
        relative to ready goes into the SDC with the flow.
      - Rows ``decision_setup`` (at least 0.3 ns) and ``decision_hold`` (at
-       least 1.5 ns, measured 17.5 to 29.4 ns). The SDC part comes with the
-       flow and is listed as ``decision_arrival_sdc``.
+       least 1.5 ns), with their figures in the README's results table. The
+       SDC part comes with the flow and is listed as
+       ``decision_arrival_sdc``.
    * - R2-3
      - With top-plate sampling the full scale is a Vref, so a 2 Vpp input
        clips by about 16 LSB at each peak for a = 0.97, limiting SNDR to about
@@ -156,3 +156,80 @@ there is none, and the test or run that covers it.
        in an output register that holds until the next conversion ends.
      - ``logic`` reads the code after eoc across 1024 conversions, and the
        interface timing is in the README.
+   * - R3-1
+     - Every driver's low level was the shared vss, and vref and vcm were
+       decoupled to it. Near code 960 (240 P-side and 15 N-side units on
+       ground) 15 mV of ground bounce moves the last comparison by about
+       6.6 LSB, while the mid-scale ripple bench reads 0 by construction.
+     - serious
+     - The drivers' low level and the reference decoupling are on their own
+       reference ground port, fed through its source impedance like vref.
+     - Row ``ground_bounce`` (code spread at most 2 LSB) on the ``bounce``
+       bench at every corner. Before the fix the bench gave 13 LSB at tt,
+       after it 0 LSB (both in the design notes).
+   * - R3-2
+     - The boost capacitors charge only in hold, so the first track after
+       power-up, with reset held while clks is high, was unbootstrapped
+       (held gain 0.9828 instead of 0.9985, about 7 LSB at 0.9 V). Every
+       whole-converter deck discarded that conversion.
+     - medium
+     - The samplers hold while reset is asserted, so the boost capacitors
+       charge before the first track.
+     - ``levels`` starts with the boost capacitors empty and counts its first
+       conversion, at the level for code 1016, at every corner.
+   * - R3-3
+     - The decoupling capacitors were single 100 x 100 um MIM devices, above
+       the kit's 5,625 um\ :sup:`2` per MIM device (MIM.g).
+     - low
+     - Repeated instances of 50 x 50 um.
+     - The netlists of ``adc_core`` and ``settle``. The decoupling is not
+       drawn, so no DRC run covers it yet.
+   * - R3-4
+     - With bcs passives against ss transistors the settle timer's RC shrinks,
+       which might put the settle delay under the 20 ns of
+       ``settle_delay_low``.
+     - low
+     - None needed: the delay stays at 20.6 ns and the MSB settles to
+       0.0076 LSB. The row stays at slow.
+     - ``make crossings``, ``clockgen`` and ``settle`` at ss, 1.08 V, -40 C
+       with bcs passives, in the design notes.
+   * - R3-5
+     - The pedestal row printed one side's spread. With both sides at
+       opposite inputs the differential spread was 1.70 LSB at tt, a
+       differential gain of -0.166% from the gate's feedthrough, which
+       grows with vin.
+     - low
+     - Each side's gate couples onto the opposite top plate through a small
+       MIM capacitor, which cancels the feedthrough differentially. The main
+       switch was widened for the on-resistance that the capacitor cost.
+     - Row ``sampler_pedestal`` on the differential spread at every corner;
+       ``sampler`` prints the deviation from a straight line too.
+   * - R3-6
+     - The on-resistance row runs at slow, -40 C only, while a bootstrapped
+       switch may be worst hot.
+     - low
+     - None needed: the worst crossing is ss, -40 C with bcs passives
+       (184 ohm), not ss, 1.08 V, 85 C (172 ohm), against 200 ohm.
+     - ``make crossings``, ``sampler`` at the four crossings, in the design
+       notes.
+   * - R3-7
+     - The README said the code was valid until the next conversion's eoc,
+       but the register loads on the tenth rising ready, a few nanoseconds
+       before eoc rises.
+     - low
+     - The README gives the timing that the circuit has, measured at tt.
+       The whole-converter benches read the code at the rising eoc.
+     - ``levels``, ``ripple``, ``bounce`` and ``power`` read every code at
+       the rising eoc.
+   * - R3-8
+     - The C7 fault patch applied only with fuzz, the README and this table
+       gave different figures for the same facts, and ``make`` printed
+       nothing for 17 minutes and ended with status 2 while
+       ``model_agreement`` has no value.
+     - low
+     - The patch is regenerated against the current netlist. Each figure is
+       given once, in the README's results table or the design notes, with
+       its run. ``make`` shows its progress and ends with status 0 when every
+       row without a value is on the pending list, and 1 on a miss.
+     - The fault run of ``signoff run`` applies the patch without fuzz;
+       ``make`` on a clean clone.
