@@ -3,7 +3,7 @@ CONFIG := signoff/lentriadc.toml
 LOGIC := build/logic
 CORNER ?= tt
 
-.PHONY: all logic levels figure test pytest rtl-test signoff sizing array benches clean
+.PHONY: all logic levels mismatch figure test pytest rtl-test signoff sizing array benches clean
 
 all: levels
 
@@ -29,6 +29,12 @@ benches/ripple.sp benches/power.sp: scripts/gen_benches.py lentriadc/harness.py
 
 levels: logic
 	signoff sim $(CONFIG) levels --corner $(CORNER)
+
+# levels at slow with the kit's mismatch, outside CI. signoff sim draws no fewer than two
+# samples and also runs the plain corner for the levels rows, so three runs follow one another
+# (plain, seeds 1 and 2)
+mismatch: logic
+	signoff sim $(CONFIG) levels --corner slow --samples 2 -j 1 --out build/signoff/mismatch
 
 # one conversion of the last typical levels run, for the design notes
 figure:

@@ -1,0 +1,88 @@
+dac bit weights, both arrays with their drivers, samplers and comparator attached
+.include $ROOT/spice/dac.spice
+.include $ROOT/spice/adc_core.spice
+.csparam phase=30e-9
+.csparam first=300e-9
+.csparam tstep=0.1e-9
+
+* supplies and references
+vsupply vdd 0 {vdd}
+vrefsource ref_source 0 {vref}
+rref ref_source ref_feed 20
+lref ref_feed vref 1n
+vcmsource cm_source 0 {vcm}
+rcm cm_source cm_feed 20
+lcm cm_feed vcm 1n
+vrefgndsource refgnd_source 0 0
+rrefgnd refgnd_source refgnd_feed 20
+lrefgnd refgnd_feed refgnd 1n
+
+* both inputs at vcm, held from 250 ns. a first hold from 50 to 100 ns charges the boost
+* capacitors, so the track before 250 ns is bootstrapped
+vinputp input_p 0 {vcm}
+vinputn input_n 0 {vcm}
+rinputp input_p vinp 50
+rinputn input_n vinn 50
+vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 250n {vdd} 250.1n 0)
+rclock clock_source clks 50
+
+* eoc held high keeps the comparator in reset
+veoc eoc 0 {vdd}
+
+* one pair at a time, C7 first and CL last, 90 ns each: vcm, then dir low (P side to vref,
+* N side to ground), then dir high (P side to ground, N side to vref), then vcm again
+vcm7 cm7 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 360n 0 360.1n {vdd})
+vcm6 cm6 0 pwl(0 {vdd} 390n {vdd} 390.1n 0 450n 0 450.1n {vdd})
+vcm5 cm5 0 pwl(0 {vdd} 480n {vdd} 480.1n 0 540n 0 540.1n {vdd})
+vcm4 cm4 0 pwl(0 {vdd} 570n {vdd} 570.1n 0 630n 0 630.1n {vdd})
+vcm3 cm3 0 pwl(0 {vdd} 660n {vdd} 660.1n 0 720n 0 720.1n {vdd})
+vcm2 cm2 0 pwl(0 {vdd} 750n {vdd} 750.1n 0 810n 0 810.1n {vdd})
+vcm1 cm1 0 pwl(0 {vdd} 840n {vdd} 840.1n 0 900n 0 900.1n {vdd})
+vcm0 cm0 0 pwl(0 {vdd} 930n {vdd} 930.1n 0 990n 0 990.1n {vdd})
+vcm8 cm8 0 pwl(0 {vdd} 1020n {vdd} 1020.1n 0 1080n 0 1080.1n {vdd})
+vdir7 dir7 0 pwl(0 0 330n 0 330.1n {vdd})
+vdir6 dir6 0 pwl(0 0 420n 0 420.1n {vdd})
+vdir5 dir5 0 pwl(0 0 510n 0 510.1n {vdd})
+vdir4 dir4 0 pwl(0 0 600n 0 600.1n {vdd})
+vdir3 dir3 0 pwl(0 0 690n 0 690.1n {vdd})
+vdir2 dir2 0 pwl(0 0 780n 0 780.1n {vdd})
+vdir1 dir1 0 pwl(0 0 870n 0 870.1n {vdd})
+vdir0 dir0 0 pwl(0 0 960n 0 960.1n {vdd})
+vdir8 dir8 0 pwl(0 0 1050n 0 1050.1n {vdd})
+
+xcore vinp vinn vref vcm refgnd clks 0 eoc cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
++ dir8 dir7 dir6 dir5 dir4 dir3 dir2 dir1 dir0 ready decision vdd 0 adc_core
+
+* the direct newton step of the operating point fails on the closed loop at slow, and stacked
+* driver nodes that float while both their devices are off stop the transient without a shunt
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.save v(xcore.top_p) v(xcore.top_n)
+.tran 0.1n 1110n
+
+.control
+run
+linearize v(xcore.top_p) v(xcore.top_n)
+let top_p = v(xcore.top_p)
+let top_n = v(xcore.top_n)
+
+* each top plate's move from 1 ns before its pair leaves vcm to 1 ns before each later
+* change, printed as differences since echo keeps six digits
+let number = 0
+foreach element c7 c6 c5 c4 c3 c2 c1 c0 cl
+  let start = first + 3*number*phase
+  let before = floor((start - 1e-9)/tstep + 0.5)
+  let up = floor((start + phase - 1e-9)/tstep + 0.5)
+  let down = floor((start + 2*phase - 1e-9)/tstep + 0.5)
+  let back = floor((start + 3*phase - 1e-9)/tstep + 0.5)
+  let steps = vector(6)
+  let steps[0] = top_p[up] - top_p[before]
+  let steps[1] = top_n[up] - top_n[before]
+  let steps[2] = top_p[down] - top_p[before]
+  let steps[3] = top_n[down] - top_n[before]
+  let steps[4] = top_p[back] - top_p[before]
+  let steps[5] = top_n[back] - top_n[before]
+  echo "step $element $&steps"
+  let number = number + 1
+end
+.endc
+.end
