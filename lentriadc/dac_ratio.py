@@ -1,9 +1,7 @@
 """Bit weights of the two DAC arrays, and the DNL that they give, from the dac_ratio deck's log.
 
-Each line "step ELEMENT p_up n_up p_down n_down p_back n_back" holds the moves of both top
-plates, in volts, from the element's pair at vcm to dir low (P side to vref, N side to
-ground), to dir high, and back to vcm. The LSB is the full differential swing of the array
-over 1022, which is also the mean code width between codes 1 and 1022.
+The LSB is the array's whole differential swing over 1022, which is also the mean code width
+between codes 1 and 1022, so the weights add up to 511 and the top-plate gain drops out.
 """
 
 import math
@@ -52,7 +50,11 @@ class Weights:
 
 
 def read_steps(text):
-    """{element: Steps} from the deck's log; every element exactly once, six finite numbers each."""
+    """{element: Steps} from the lines "step ELEMENT p_up n_up p_down n_down p_back n_back".
+
+    Each value is a top plate's move in volts from the pair at vcm to dir low (P side to vref,
+    N side to ground), to dir high, and back to vcm. Every element must appear exactly once.
+    """
     found = {}
     for line in text.splitlines():
         words = line.strip().strip('"').split()
