@@ -262,3 +262,141 @@ Settle deck stopped again with a shorter settle delay
    truncation-error tolerance (``trtol=1``) and trapezoidal integration each
    let it finish. The settle deck now holds its step to 0.1 ns, which costs
    about twice the time of the free run.
+
+DAC ratios under mismatch
+-------------------------
+
+The ``dac_ratio`` bench measures the weight of every bit pair on ``adc_core``
+with the kit's mismatch on every ``cap_cmim`` unit and MOS. Both arrays and
+their drivers carry the samplers, ``track_select``, the comparator (held in
+reset by eoc), the clock generator and the reference decoupling, so Cp is
+the converter's own. After a bootstrapped track of both inputs at Vcm, each
+pair leaves Vcm alone, C7 first and CL last, for 30 ns with dir low (P side
+to Vref, N side to ground), 30 ns with dir high and 30 ns back at Vcm. Both
+top plates are read 1 ns before each change. The differential step of an
+element in each direction is its up or down weight. The LSB is the sum of
+all up and down weights over 1022, which is the mean code width between
+codes 1 and 1022, so the weights add up to 511 and the top-plate gain drops
+out. The weight of an element is the mean of its two directions, and the
+weight of one side is half of that plate's swing from dir low to dir high.
+
+The DNL follows from the weights alone. Decision j compares the held input
+less the steps of decisions 1 to j-1 with zero, a decision of one (P side
+higher) moving the next pair down. The transition into code c is made by
+the decision of c's lowest set bit, so each of the 1023 transitions is a sum
+of up and down weights. The figure is the worst magnitude over codes 1 to
+1022 against their mean width. Comparator offset and noise are not in it.
+
+The table gives the weights over the 30 samples of the ``dac_ratio_dnl`` row
+(``signoff sim`` of ``dac_ratio`` at tt with ``--samples 30``, seeds 1 to 30,
+schematic, commit e444581), in LSB, with the standard deviation over the
+samples. ``scripts/ratio_table.py`` prints it from that run's folder.
+
+.. csv-table::
+   :header: element, ideal, weight, weight_sigma, p_side, p_sigma, n_side, n_sigma
+
+   c7, 256, 256.0053, 0.0621, 127.9969, 0.0348, 128.0085, 0.0404
+   c6, 128, 127.9898, 0.0534, 63.9981, 0.0317, 63.9917, 0.0323
+   c5, 64, 64.0036, 0.0330, 32.0015, 0.0178, 32.0021, 0.0294
+   c4, 32, 31.9959, 0.0276, 15.9985, 0.0192, 15.9973, 0.0175
+   c3, 16, 16.0003, 0.0190, 7.9992, 0.0133, 8.0011, 0.0121
+   c2, 8, 8.0030, 0.0136, 4.0004, 0.0101, 4.0026, 0.0067
+   c1, 4, 4.0020, 0.0111, 2.0018, 0.0070, 2.0003, 0.0073
+   c0, 2, 1.9995, 0.0066, 0.9989, 0.0041, 1.0006, 0.0040
+   cl, 1, 1.0005, 0.0043, 1.0015, 0.0043, ,
+
+The single units (C0 and CL on one side) spread by 0.40 to 0.43% of their
+weight, near the 0.45% that the kit gives a 2.2 x 2.2 um unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (30 samples at tt, schematic)
+     - Mean
+     - Sigma
+     - Worst
+   * - DNL, codes 1 to 1022 (``dnl_lsb``)
+     - 0.116 LSB
+     - 0.068 LSB
+     - 0.359 LSB (sample 29, code 512)
+   * - DNL at codes 511 and 512 (``dnl_msb_lsb``)
+     - 0.097 LSB
+     - 0.078 LSB
+     - 0.359 LSB
+   * - Worst weight error against the ideal weight
+     - 0.064 LSB
+     - 0.033 LSB
+     - 0.179 LSB (C7 in sample 29)
+   * - Difference between the up and down weight of one element
+     - 0.0019 LSB
+     - 0.0003 LSB
+     - 0.0026 LSB
+   * - Differential LSB at the top plates (``lsb_mv``)
+     - 1.9185 mV
+     - 0.00002 mV
+     -
+
+The row holds the DNL to the specification's 0.9 LSB, and every sample
+passes. The worst code is 511 or 512 in 17 samples, 255 or 256 in 7, and
+64, 127, 640 or 895 in the others. Sample 29 has C7 at 256.18 LSB and C6 at
+127.87 LSB, a draw of about 3.5 sigma at the MSB carry. Without mismatch
+(one plain run at tt) the DNL is 0.0035 LSB at code 511.
+
+Both top plates rise together by about 0.17 mV at the first move of C7 and
+keep that level, and both then drift by about -80 uV per microsecond. Both
+are common-mode and cancel in the differential weights, and the side weights
+are taken from the up-to-down swing so that the jump does not enter them.
+
+Note that ngspice draws the kit's mismatch instance by instance in netlist
+order. One extra ``cap_cmim`` placed before ``xcore`` in sample 1 of this
+deck drew every weight afresh (the differential up step of CL went from
+1.919 to 1.898 mV, that of C6 from 245.51 to 245.56 mV), while the same
+device placed after it left every step within 0.1 uV.
+A block deck and the whole-converter deck with the same seed therefore do
+not share a draw, so the model's sample k cannot take this bench's sample k
+as the DAC of the converter's sample k.
+
+Mismatch run of the whole converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` runs ``levels`` at slow with ``signoff sim --samples 2``.
+signoff draws no fewer than two samples and also runs the plain corner for
+the levels rows, so the target makes three runs one after the other, about
+16 min of wall time each. The record below is from commit e444581
+(schematic), before trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at slow
+     - fit_error_lsb
+     - offset_error_lsb
+     - gain_error_pct
+     - eoc_margin_ns
+   * - no mismatch
+     - 0.0000
+     - 0.0
+     - 1.654
+     - 463.0
+   * - seed 1
+     - 0.0000
+     - 5.0
+     - 1.651
+     - 460.1
+   * - seed 2
+     - 0.0000
+     - 0.0
+     - 1.648
+     - 458.1
+
+Every level converts to its own mid-code with seed 2 and to its mid-code
+plus 5 with seed 1, so the fit error stays below 1e-6 LSB. The 5 LSB offset
+of seed 1 is about 2.3 times the comparator offset sigma of 4.13 mV.
+The target exits non-zero because the ``model_agreement`` row has no figure
+until the model prints ``model_error_lsb``. Its other rows are met.
+
+Top-plate levels printed with six digits
+   The first ``dac_ratio`` deck echoed both top-plate voltages at every
+   instant, and echo keeps six digits, which leaves 1 uV or 0.0005 LSB of
+   resolution. The deck now echoes each plate's move from the level before
+   the pair switched, which keeps six digits of the step itself.
