@@ -3,7 +3,7 @@ dac bit weights, both arrays with their drivers, samplers and comparator attache
 .include $ROOT/spice/adc_core.spice
 .csparam phase=30e-9
 .csparam first=300e-9
-.csparam tstep=0.1e-9
+.csparam tstep=1e-9
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -57,7 +57,7 @@ xcore vinp vinn vref vcm refgnd clks 0 eoc cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
 * driver nodes that float while both their devices are off stop the transient without a shunt
 .option method=gear reltol=1e-4 noopiter rshunt=1e12
 .save v(xcore.top_p) v(xcore.top_n)
-.tran 0.1n 1110n
+.tran 1n 1110n
 
 .control
 run

@@ -340,7 +340,10 @@ The row holds the DNL to the specification's 0.9 LSB, and every sample
 passes. The worst code is 511 or 512 in 17 samples, 255 or 256 in 7, and
 64, 127, 640 or 895 in the others. Sample 29 has C7 at 256.18 LSB and C6 at
 127.87 LSB, a draw of about 3.5 sigma at the MSB carry. Without mismatch
-(one plain run at tt) the DNL is 0.0035 LSB at code 511.
+(one plain run at each corner, same commit) the DNL is 0.0035 LSB at tt,
+0.0025 LSB at slow and 0.0037 LSB at fast, and at slow the top plates come
+back to within 0.00001 LSB of their level before each pair, so the 30 ns
+phases settle at every corner.
 
 Both top plates rise together by about 0.17 mV at the first move of C7 and
 keep that level, and both then drift by about -80 uV per microsecond. Both
