@@ -267,10 +267,10 @@ DAC ratios under mismatch
 -------------------------
 
 The ``dac_ratio`` bench measures the weight of every bit pair on ``adc_core``
-with the kit's mismatch on every ``cap_cmim`` unit and MOS. Both arrays and
-their drivers carry the samplers, ``track_select``, the comparator (held in
-reset by eoc), the clock generator and the reference decoupling, so Cp is
-the converter's own. After a bootstrapped track of both inputs at Vcm, each
+with the kit's mismatch on every ``cap_cmim`` unit and MOS. The arrays and
+their drivers are loaded as in the converter, by the samplers,
+``track_select``, the comparator (held in reset by eoc), the clock generator
+and the reference decoupling, so Cp is the converter's own. After a bootstrapped track of both inputs at Vcm, each
 pair leaves Vcm alone, C7 first and CL last, for 30 ns with dir low (P side
 to Vref, N side to ground), 30 ns with dir high and 30 ns back at Vcm. Both
 top plates are read 1 ns before each change. The differential step of an
@@ -289,14 +289,14 @@ of up and down weights. The figure is the worst magnitude over codes 1 to
 
 The table gives the weights over the 30 samples of the ``dac_ratio_dnl`` row
 (``signoff sim`` of ``dac_ratio`` at tt with ``--samples 30``, seeds 1 to 30,
-schematic, commit e444581), in LSB, with the standard deviation over the
+schematic, commit fa3b232), in LSB, with the standard deviation over the
 samples. ``scripts/ratio_table.py`` prints it from that run's folder.
 
 .. csv-table::
    :header: element, ideal, weight, weight_sigma, p_side, p_sigma, n_side, n_sigma
 
-   c7, 256, 256.0053, 0.0621, 127.9969, 0.0348, 128.0085, 0.0404
-   c6, 128, 127.9898, 0.0534, 63.9981, 0.0317, 63.9917, 0.0323
+   c7, 256, 256.0054, 0.0622, 127.9969, 0.0348, 128.0085, 0.0404
+   c6, 128, 127.9898, 0.0534, 63.9981, 0.0317, 63.9917, 0.0322
    c5, 64, 64.0036, 0.0330, 32.0015, 0.0178, 32.0021, 0.0294
    c4, 32, 31.9959, 0.0276, 15.9985, 0.0192, 15.9973, 0.0175
    c3, 16, 16.0003, 0.0190, 7.9992, 0.0133, 8.0011, 0.0121
@@ -329,21 +329,22 @@ weight, near the 0.45% that the kit gives a 2.2 x 2.2 um unit.
      - 0.179 LSB (C7 in sample 29)
    * - Difference between the up and down weight of one element
      - 0.0019 LSB
-     - 0.0003 LSB
-     - 0.0026 LSB
+     - 0.0004 LSB
+     - 0.0031 LSB
    * - Differential LSB at the top plates (``lsb_mv``)
      - 1.9185 mV
      - 0.00002 mV
      -
 
 The row holds the DNL to the specification's 0.9 LSB, and every sample
-passes. The worst code is 511 or 512 in 17 samples, 255 or 256 in 7, and
-64, 127, 640 or 895 in the others. Sample 29 has C7 at 256.18 LSB and C6 at
+passes. The worst code is 511 or 512 in 17 samples, 255, 256 or 768 in 7,
+and 64, 127, 128 or 447 in the others. Sample 29 has C7 at 256.18 LSB and C6 at
 127.87 LSB, a draw of about 3.5 sigma at the MSB carry. Without mismatch
-(one plain run at each corner, same commit) the DNL is 0.0035 LSB at tt,
-0.0025 LSB at slow and 0.0037 LSB at fast, and at slow the top plates come
-back to within 0.00001 LSB of their level before each pair, so the 30 ns
-phases settle at every corner.
+(one plain run at each corner, same commit) the DNL is 0.0036 LSB at tt,
+0.0025 LSB at slow and 0.0047 LSB at fast, and the top plates come back to
+within 0.00004 LSB of their level before each pair at every corner, so the
+30 ns phases are long enough. A sample costs about 52 CPU seconds, so the
+row adds about 26 CPU minutes to a whole ``signoff run``.
 
 Both top plates rise together by about 0.17 mV at the first move of C7 and
 keep that level, and both then drift by about -80 uV per microsecond. Both
@@ -358,6 +359,20 @@ device placed after it left every step within 0.1 uV.
 A block deck and the whole-converter deck with the same seed therefore do
 not share a draw, so the model's sample k cannot take this bench's sample k
 as the DAC of the converter's sample k.
+
+Top-plate levels printed with six digits
+   The first ``dac_ratio`` deck echoed both top-plate voltages at every
+   instant, and echo keeps six digits, which leaves 1 uV or 0.0005 LSB of
+   resolution. The deck now echoes each plate's move from the level before
+   the pair switched, which keeps six digits of the step itself.
+
+Ratio deck twice as slow as it needed to be
+   The first ``dac_ratio`` deck ran ``.tran 0.1n`` so that the top plates
+   could be read on a 0.1 ns grid, and ngspice also takes the print step as
+   the largest internal step, so a sample made 13,500 time points and cost
+   about 90 CPU seconds. With a 1 ns step and a 1 ns grid it makes 4,200
+   points in about 50 CPU seconds, and every step moved by at most 2 uV
+   (0.001 LSB, C7).
 
 Mismatch run of the whole converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -394,12 +409,9 @@ the levels rows, so the target makes three runs one after the other, about
 
 Every level converts to its own mid-code with seed 2 and to its mid-code
 plus 5 with seed 1, so the fit error stays below 1e-6 LSB. The 5 LSB offset
-of seed 1 is about 2.3 times the comparator offset sigma of 4.13 mV.
+of seed 1, about 10 mV at the input, is 2.4 times the comparator's offset
+sigma of 4.13 mV. The gain deck of ``levels`` and its conversion deck are
+two netlists and so two draws, but the full scale that places the levels
+moved by only 0.03 mV between the three runs.
 The target exits non-zero because the ``model_agreement`` row has no figure
 until the model prints ``model_error_lsb``. Its other rows are met.
-
-Top-plate levels printed with six digits
-   The first ``dac_ratio`` deck echoed both top-plate voltages at every
-   instant, and echo keeps six digits, which leaves 1 uV or 0.0005 LSB of
-   resolution. The deck now echoes each plate's move from the level before
-   the pair switched, which keeps six digits of the step itself.
