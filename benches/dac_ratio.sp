@@ -57,7 +57,9 @@ xcore vinp vinn vref vcm refgnd clks 0 eoc cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
 * driver nodes that float while both their devices are off stop the transient without a shunt
 .option method=gear reltol=1e-4 noopiter rshunt=1e12
 .save v(xcore.top_p) v(xcore.top_n)
-.tran 1n 1110n
+* the plates are read on a 1 ns grid, but between moves they are flat, so the internal step
+* may grow to 10 ns
+.tran 1n 1110n 0 10n
 
 .control
 run

@@ -808,6 +808,10 @@ Ratio deck twice as slow as it needed to be
    about 90 CPU seconds. With a 1 ns step and a 1 ns grid it makes 4,200
    points in about 50 CPU seconds, and every step moved by at most 2 uV
    (0.001 LSB, C7).
+   Between moves the plates are flat, so the internal step may now grow to
+   10 ns while the plates are still read on the 1 ns grid. One sample at tt
+   (seed 1, extracted array) then made 3,485 points in 39 CPU seconds
+   instead of 4,193 in 50, and every step moved by at most 1 uV.
 
 Mismatch run of the whole converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
