@@ -778,8 +778,8 @@ and 64, 127, 128 or 447 in the others. Sample 29 has C7 at 256.18 LSB and C6 at
 (one plain run at each corner, same commit) the DNL is 0.0036 LSB at tt,
 0.0025 LSB at slow and 0.0047 LSB at fast, and the top plates come back to
 within 0.00004 LSB of their level before each pair at every corner, so the
-30 ns phases are long enough. A sample costs about 52 CPU seconds, so the
-row adds about 26 CPU minutes to a whole ``signoff run``.
+30 ns phases are long enough. A sample costs about 39 CPU seconds, so the
+row adds about 20 CPU minutes to a whole ``signoff run``.
 
 Both top plates rise together by about 0.17 mV at the first move of C7 and
 keep that level, and both then drift by about -80 uV per microsecond. Both
