@@ -155,6 +155,9 @@ def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="w
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "* ngspice lowers trtol from 7 to 1 in any circuit with a code model, which shortened the",
+        "* median step of a conversion from 14 ps to 6 ps; xtrtol restores the usual value",
+        "set xtrtol=7",
         "run",
         f"wrdata {record} " + " ".join(probe(name) for name in RECORDED + INSIDE),
     ]
