@@ -146,7 +146,9 @@ def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="w
         ".option method=gear reltol=1e-4 noopiter rshunt=1e12",
         "* the samplers hold during reset, so the top plates start at vcm",
         ".ic v(xadc.xcore.top_p)={vcm} v(xadc.xcore.top_n)={vcm}",
-        f".tran 1n {stop:.6g}",
+        "* steps are held to 0.5 ns, since with the usual truncation tolerance and 1 ns steps ripple at fast",
+        "* stopped with \"timestep too small\" on the reference line as a comparator clock edge began",
+        f".tran 1n {stop:.6g} 0 0.5n",
         ".save " + " ".join(probe(name) for name in RECORDED + INSIDE),
     ]
     if measures:
@@ -155,8 +157,8 @@ def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="w
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "* ngspice lowers trtol from 7 to 1 in any circuit with a code model, which shortened the",
-        "* median step of a conversion from 14 ps to 6 ps; xtrtol restores the usual value",
+        "* ngspice lowers trtol from 7 to 1 in any circuit with a code model, which shortened the median",
+        "* step of a conversion from 14 ps to 6 ps, so xtrtol sets it back to 7",
         "set xtrtol=7",
         "run",
         f"wrdata {record} " + " ".join(probe(name) for name in RECORDED + INSIDE),
