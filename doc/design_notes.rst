@@ -348,4 +348,45 @@ eight conversions, took 854 CPU seconds before (61,283 time points, median
 step 5.0 ps inside the conversions) and 656 CPU seconds after (41,836 points,
 10.8 ps). Every code was the same (1016, 8, 152, 296, 440, 584, 728, 872),
 as were the fit, gain and offset errors, and the eoc margin moved from
-538.75 ns to 538.70 ns.
+538.75 ns to 538.70 ns. ``signoff sim`` of ``power`` at tt took 1011 CPU
+seconds before and 695 after, and its figures moved by less than 0.1%
+(analog 12.108 against 12.101 uW, Vref and Vcm 1.086 against 1.084 uW).
+
+The table gives the CPU minutes of one run of each whole-converter bench.
+The tt figures of ``levels`` and ``power`` are the ``signoff sim`` runs
+above. The others are estimates, scaled by conversions and by the ratio of
+Newton iterations between corners in the three-conversion decks (slow 1.04
+and fast 1.12 times tt), with the same 20% scatter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Conversions
+     - tt
+     - slow
+     - fast
+   * - ``levels`` (with its gain deck)
+     - 8
+     - 10.9
+     - 11.4
+     - 12.2
+   * - ``ripple``
+     - 9
+     - 11.6
+     - 12.1
+     - 13.0
+   * - ``bounce``
+     - 9
+     - 11.6
+     - 12.1
+     - 13.0
+   * - ``power``
+     - 9
+     - 11.6
+     - 12.1
+     - 13.0
+
+The twelve runs add up to about 145 CPU minutes, against about 205 with the
+old decks scaled the same way, so the whole-converter benches alone still
+exceed the 120 CPU minutes of CI.
