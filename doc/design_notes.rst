@@ -292,9 +292,9 @@ Settings tried and not kept
    alternated from point to point for runs of up to 520 steps, with jumps of
    up to 25 mV between neighbouring points while the DAC switched (16 mV
    under gear), so gear stays. A 10 ns step limit moved the comparator clocks
-   of the first conversion up to 4 ns early, gave code 1018 for 1016 under
-   trapezoidal integration, and stopped at 1.29 us. ``dac_bridge`` edges of
-   300 ps cost 2% more iterations.
+   of the first conversion up to 4 ns early and gave code 1018 for 1016
+   under trapezoidal integration, and under either method the run stopped
+   near 1.28 us. ``dac_bridge`` edges of 300 ps cost 2% more iterations.
 
 The figures below are ngspice's own counts (``rusage``) for the first three
 levels of ``levels`` in one deck of 3 us, and the ripple deck cut to three
