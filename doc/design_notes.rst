@@ -294,7 +294,10 @@ Settings tried and not kept
    under gear), so gear stays. A 10 ns step limit moved the comparator clocks
    of the first conversion up to 4 ns early and gave code 1018 for 1016
    under trapezoidal integration, and under either method the run stopped
-   near 1.28 us. ``dac_bridge`` edges of 300 ps cost 2% more iterations.
+   near 1.28 us. ``xtrtol=20`` gave the same codes at tt with 18% fewer
+   iterations than ``xtrtol=7``, but the ripple deck at fast stopped with
+   "timestep too small" at 2287 ns. ``dac_bridge`` edges of 300 ps cost 2%
+   more iterations.
 
 The figures below are ngspice's own counts (``rusage``) for the first three
 levels of ``levels`` in one deck of 3 us, and the ripple deck cut to three
