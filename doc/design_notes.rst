@@ -356,10 +356,12 @@ seconds before and 695 after, and its figures moved by less than 0.1%
 (analog 12.108 against 12.101 uW, Vref and Vcm 1.086 against 1.084 uW).
 
 The table gives the CPU minutes of one run of each whole-converter bench.
-The tt figures of ``levels`` and ``power`` are the ``signoff sim`` runs
-above. The others are estimates, scaled by conversions and by the ratio of
-Newton iterations between corners in the three-conversion decks (slow 1.04
-and fast 1.12 times tt), with the same 20% scatter.
+The figures marked (run) come from ``signoff sim`` of that bench and corner
+on the schematic, where ``ripple`` and ``bounce`` at fast both gave a code
+spread of 0. The others are estimates, scaled by conversions and by the
+ratio of Newton iterations between corners in the three-conversion decks
+(about 1.04 at slow for ``levels`` and 1.10 for the decks with a square wave,
+1.12 at fast), with the same 20% scatter.
 
 .. list-table::
    :header-rows: 1
@@ -371,25 +373,25 @@ and fast 1.12 times tt), with the same 20% scatter.
      - fast
    * - ``levels`` (with its gain deck)
      - 8
-     - 10.9
+     - 10.9 (run)
      - 11.4
      - 12.2
    * - ``ripple``
      - 9
      - 11.6
-     - 12.1
-     - 13.0
+     - 12.7
+     - 12.5 (run)
    * - ``bounce``
      - 9
      - 11.6
-     - 12.1
-     - 13.0
+     - 12.7
+     - 12.4 (run)
    * - ``power``
      - 9
-     - 11.6
+     - 11.6 (run)
      - 12.1
      - 13.0
 
-The twelve runs add up to about 145 CPU minutes, against about 205 with the
+The twelve runs add up to about 146 CPU minutes, against about 205 with the
 old decks scaled the same way, so the whole-converter benches alone still
 exceed the 120 CPU minutes of CI.
