@@ -392,6 +392,6 @@ ratio of Newton iterations between corners in the three-conversion decks
      - 12.1
      - 13.0
 
-The twelve runs add up to about 146 CPU minutes, against about 205 with the
+The twelve runs add up to about 145 CPU minutes, against about 205 with the
 old decks scaled the same way, so the whole-converter benches alone still
 exceed the 120 CPU minutes of CI.
