@@ -357,8 +357,9 @@ seconds before and 695 after, and its figures moved by less than 0.1%
 
 The table gives the CPU minutes of one run of each whole-converter bench.
 The figures marked (run) come from ``signoff sim`` of that bench and corner
-on the schematic, where ``ripple`` and ``bounce`` at fast both gave a code
-spread of 0. The others are estimates, scaled by conversions and by the
+on the schematic. ``ripple`` and ``bounce`` at fast both gave a code spread
+of 0, and ``levels`` at slow and at fast put every one of the eight codes on
+its target, with eoc margins of 463.1 ns and 582.8 ns. The others are estimates, scaled by conversions and by the
 ratio of Newton iterations between corners in the three-conversion decks
 (about 1.04 at slow for ``levels`` and 1.10 for the decks with a square wave,
 1.12 at fast), with the same 20% scatter.
@@ -374,8 +375,8 @@ ratio of Newton iterations between corners in the three-conversion decks
    * - ``levels`` (with its gain deck)
      - 8
      - 10.9 (run)
-     - 11.4
-     - 12.2
+     - 10.6 (run)
+     - 10.3 (run)
    * - ``ripple``
      - 9
      - 11.6
@@ -392,6 +393,6 @@ ratio of Newton iterations between corners in the three-conversion decks
      - 12.1
      - 13.0
 
-The twelve runs add up to about 145 CPU minutes, against about 205 with the
+The twelve runs add up to about 142 CPU minutes, against about 205 with the
 old decks scaled the same way, so the whole-converter benches alone still
 exceed the 120 CPU minutes of CI.
