@@ -575,6 +575,17 @@ Ripple at fast stopped with 1 ns steps
    top-plate voltages at every comparison agree within 0.01 mV, where a
    1 ns limit had moved the edges by up to 0.3 ns.
 
+Power over four conversions
+   The power row needs an average over codes, not eight of them. The
+   ``power`` deck now converts four levels after its first conversion, at
+   codes 64, 448, 576 and 960, two pairs placed evenly about mid-scale,
+   which takes five periods instead of nine. ``signoff sim`` of ``power`` at
+   tt on the extracted array gave 12.06 uW of analog supply and 1.82 uW from
+   Vref and Vcm. The Vref part was 1.08 uW over eight codes on the
+   schematic, and most of the rise is the extracted bottom-plate wiring
+   (1.30 pF per side in the array's own sign-off run) that every switching
+   charges from Vref.
+
 Settings tried and not kept
    Trapezoidal integration gave the same codes with about half the
    iterations of the old deck, but it rang on the reference lines. vref

@@ -29,8 +29,10 @@ def bounce():
 
 
 def power():
-    levels = [0.0] + linearity.mid_code_levels(1.0, 0.97)
-    start, stop = harness.PERIOD, (CONVERSIONS + 1) * harness.PERIOD
+    # four conversions, at codes 64, 448, 576 and 960, two pairs placed evenly about mid-scale
+    every = linearity.mid_code_levels(1.0, 0.97)
+    levels = [0.0] + [every[index] for index in (0, 3, 4, 7)]
+    start, stop = harness.PERIOD, len(levels) * harness.PERIOD
     measures = "\n".join([
         ".csparam vsupply={vdd}",
         ".csparam vreference={vref}",
@@ -51,7 +53,7 @@ def power():
         'echo "reference_uw = $&references"',
         'echo "analog_total_uw = $&analog_total"',
     ])
-    text = harness.deck("power over eight conversions", levels, "$ROOT", measures=measures,
+    text = harness.deck("power over four conversions", levels, "$ROOT", measures=measures,
                         control=control)
     text = text.replace(".save ", ".save i(vsupply) i(vrefsource) i(vcmsource) ", 1)
     return text.replace("\n", "\n" + NOTE, 1)
