@@ -581,10 +581,11 @@ Power over four conversions
    codes 64, 448, 576 and 960, two pairs placed evenly about mid-scale,
    which takes five periods instead of nine. ``signoff sim`` of ``power`` at
    tt on the extracted array gave 12.06 uW of analog supply and 1.82 uW from
-   Vref and Vcm. The Vref part was 1.08 uW over eight codes on the
-   schematic, and most of the rise is the extracted bottom-plate wiring
-   (1.30 pF per side in the array's own sign-off run) that every switching
-   charges from Vref.
+   Vref and Vcm. The same deck on the schematic (``--schematic``) gave
+   12.13 uW and 1.03 uW, so the extracted array draws 0.79 uW more from
+   Vref. Its extraction holds 1.30 pF of wiring per side (the array's own
+   sign-off run), against 0.5 fF per unit plus 2 fF per bit of estimates in
+   the schematic.
 
 Settings tried and not kept
    Trapezoidal integration gave the same codes with about half the
