@@ -31,49 +31,63 @@ extraction; every other block is a schematic.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with junction
-areas and estimated wire loads), from one whole `signoff run
-signoff/lentriadc.toml` made by `.ci/run` on a clean clone of commit 42f514d
-(30 min of wall time). A blank cell is a corner that the row does not
-run.
+Every figure below comes from one whole `signoff run signoff/lentriadc.toml`
+made by `.ci/run` on a clean clone of commit a5c62c8. The blocks are
+schematics (transistors, with junction areas and estimated wire loads). In the
+benches marked "extracted array" the DAC unit arrays are Magic's extraction of
+the drawn layout, capacitance only; the other benches hold no array. A blank
+cell is a corner that the row does not run.
 
-| Figure | tt | slow | fast | Limit | Bench |
-|---|---|---|---|---|---|
-| worst distance from the best-fit line, 8 levels (LSB) | 0.000001 | 0.000001 | 0.0000002 | 1.5 at tt, 3 at every corner | levels |
-| differential full scale (V) | 1.015 | 1.017 | 1.013 | at least 1.0 (2 Vpp) | levels |
-| gain error before trim (%) | +1.50 | +1.66 | +1.29 | reported | levels |
-| offset error before trim (LSB) | 0.000 | 0.000 | 0.000 | reported | levels |
-| top-plate gain a = Carray/(Carray + Cp) | 0.982 | 0.984 | 0.980 | at least 0.97 | levels |
-| held-signal gain, with C3 tracking | 0.968 | 0.968 | 0.968 | | levels |
-| time from eoc to the next sampling edge (ns) | 539 | 463 | 583 | at least 50 | levels |
-| comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels |
-| MSB settling error at the next comparison (LSB) | | 0.013 | | 0.5 at slow | settle |
-| mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple |
-| analog power at 1 MS/s (uW) | 12.1 | | | | power |
-| power drawn from Vref and Vcm (uW) | 1.11 | | | | power |
-| sampler on-resistance, 0 to 1.0 V (ohm) | 131 | 191 | 115 | 200 at slow | sampler |
-| sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler |
-| sampler hold pedestal spread (LSB) | 0.78 | 0.73 | 0.83 | 1 | sampler |
-| worst sampler terminal-pair voltage (V) | 1.52 | 1.58 | 1.49 | 1.6 | sampler_stress |
-| comparator decision at 0.5 LSB (ns) | 0.67 | 0.90 | 0.56 | 3 | comparator |
-| comparator offset sigma, 30 samples (mV) | 4.13 | | | 1.953 (stretch) | comparator |
-| comparator noise, estimate from .noise (LSB rms) | 0.097 | 0.081 | 0.111 | 0.15 | comparator_noise |
-| settle delay, ready to next comparison (ns) | 20.7 | 27.8 | 16.4 | 20 to 30 at slow | clockgen |
-| ten bits after clks falls (ns) | 210 | 285 | 166 | 400 | clockgen |
-| decision valid ahead of ready (ns) | 1.07 | 1.55 | 0.83 | 0.3 | clockgen |
-| decision held after ready (ns) | 20.7 | 27.8 | 16.4 | 1.5 | clockgen_meta |
-| clock generator energy per bit (pJ) | 0.52 | 0.41 | 0.77 | 1 | clockgen |
-| ready on an unresolved decision, inputs of 0 and 0.001 LSB | 0 | 0 | 0 | 0 | clockgen_meta |
-| C3 path resistance in track, worst over 0 to 1.0 V (kohm) | 2.7 | 39.5 | 1.1 | 70 | track_select |
-| C3 input gate opens after the sampling switch (ns) | 0.46 | 0.56 | 0.40 | at least 0 | track_select |
-| C3 vcm gate on after the input gate opens (ns) | 0.13 | 0.19 | 0.08 | at least 0 | track_select |
-| C3 input gate on after the vcm gate opens (ns) | 0.08 | 0.06 | 0.10 | at least 0 | track_select |
-| C3 back within 1 mV of Vcm after clks falls (ns) | 1.14 | 4.83 | 0.81 | 20 | track_select |
+| Figure | tt | slow | fast | Limit | Bench | Array |
+|---|---|---|---|---|---|---|
+| worst distance from the best-fit line, 8 levels (LSB) | 0.0000002 | 0.0000002 | 0.0000001 | 1.5 at tt, 3 at every corner | levels | extracted |
+| first conversion after reset, level for code 1016 | 1016 | 1016 | 1016 | | levels | extracted |
+| differential full scale (V) | 1.007 | 1.009 | 1.005 | at least 1.0 (2 Vpp) | levels | extracted |
+| gain error before trim (%) | +0.74 | +0.91 | +0.51 | reported | levels | extracted |
+| offset error before trim (LSB) | 0.000 | 0.000 | 0.000 | reported | levels | extracted |
+| top-plate gain a = Carray/(Carray + Cp) | 0.977 | 0.979 | 0.974 | at least 0.97 | levels | extracted |
+| top-plate parasitic Cp (fF) | 46.1 | 42.6 | 51.0 | 3% of the array (58 fF) | levels | extracted |
+| held-signal gain, with C3 tracking | 0.970 | 0.970 | 0.970 | | levels | extracted |
+| time from eoc to the next sampling edge (ns) | 539 | 463 | 583 | at least 50 | levels | extracted |
+| comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels | extracted |
+| MSB settling error at the next comparison (LSB) | | 0.0062 | | 0.5 at slow | settle | extracted |
+| mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple | extracted |
+| code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 0 | 0 | 2 | bounce | extracted |
+| DNL from the measured bit weights, worst of 30 mismatch samples (LSB) | 0.41 | | | 0.9 | dac_ratio | extracted |
+| analog power at 1 MS/s, four conversions (uW) | 12.06 | | | | power | extracted |
+| power drawn from Vref and Vcm (uW) | 1.82 | | | | power | extracted |
+| sampler on-resistance, 0 to 1.0 V (ohm) | | 168 | | 200 at slow | sampler | none |
+| sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler | none |
+| sampler differential hold pedestal spread (LSB) | 0.091 | 0.255 | 0.077 | 1 | sampler | none |
+| worst sampler terminal-pair voltage (V) | 1.52 | 1.57 | 1.49 | 1.6 | sampler_stress | none |
+| comparator decision at 0.5 LSB (ns) | 0.67 | 0.90 | 0.56 | 3 | comparator | none |
+| comparator offset sigma, 30 samples (mV) | 4.13 | | | 1.953 (stretch) | comparator | none |
+| comparator noise, estimate from .noise (LSB rms) | 0.097 | 0.081 | 0.111 | 0.15 | comparator_noise | none |
+| settle delay, ready to next comparison (ns) | 20.7 | 27.8 | 16.4 | 20 to 30 at slow | clockgen | none |
+| ten bits after clks falls (ns) | 210 | 285 | 166 | 400 | clockgen | none |
+| decision valid ahead of ready (ns) | 1.07 | 1.55 | 0.83 | 0.3 | clockgen | none |
+| decision held after ready (ns) | 20.7 | 27.8 | 16.4 | 1.5 | clockgen_meta | none |
+| clock generator energy per bit (pJ) | 0.52 | 0.41 | 0.77 | 1 | clockgen | none |
+| ready on an unresolved decision, inputs of 0 and 0.001 LSB | 0 | 0 | 0 | 0 | clockgen_meta | none |
+| C3 path resistance in track, worst over 0 to 1.0 V (kohm) | 2.7 | 39.5 | 1.1 | 70 | track_select | none |
+| C3 input gate opens after the sampling switch (ns) | 0.45 | 0.55 | 0.40 | at least 0 | track_select | none |
+| C3 vcm gate on after the input gate opens (ns) | 0.13 | 0.19 | 0.08 | at least 0 | track_select | none |
+| C3 input gate on after the vcm gate opens (ns) | 0.08 | 0.06 | 0.10 | at least 0 | track_select | none |
+| C3 back within 1 mV of Vcm after clks falls (ns) | 1.15 | 4.83 | 0.81 | 20 | track_select | none |
 
 The eight levels sit at the mid-codes 8 to 1016 of the full scale that the
 same run measures, so a converter without errors gives a distance of zero;
-every code came out at its target at every corner. The comparator has no
-mismatch in these runs, so the offset error is zero.
+every code came out at its target at every corner, the first conversion
+after reset included. The comparator has no mismatch in these runs, so the
+offset error is zero. With the C7 drivers at the C0 width (the planted
+fault) the MSB settling error at slow is 52.7 LSB in the same run.
+
+Cp is everything on one top plate besides the 256 units: the extracted
+array's own 26.0 fF (1.27% of the array at tt, from
+`signoff run signoff/dac_unit_array.toml` in the same `.ci/run`), the
+sampler, `track_select` and the comparator input. At 46.1 fF it is 2.4% of
+the array at tt and 2.6% at fast, inside the 3% budget, and the full scale
+stays above 1.0 V at every corner.
 
 The power total of the specification (at most 60 uW) adds the routed
 logic's estimate, which comes with the flow, so that row is still open.
@@ -93,18 +107,17 @@ project's own check of LU.b and the wide-metal spacing rules, and
 `signoff/dac_unit_array.toml` holds the array to the kit's KLayout DRC, to
 netgen LVS against `spice/dac_unit_array_units.spice` and to its own
 top-plate row. In `signoff/lentriadc.toml` the array is Magic's extraction,
-capacitance only.
+capacitance only. The drawing is in `doc/figures/dac_unit_array.png`.
 
 | Figure, extracted array | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | top-plate capacitance to vss (fF) | 26.0 | 26.0 | 26.0 | | dac_array |
 | the same, share of the array (%) | 1.27 | 1.17 | 1.40 | 1.5 | dac_array |
-| C7/C0 | 127.62 | 127.65 | 127.58 | | dac_array |
-| MSB settling error at the next comparison (LSB) | | 0.0066 | | 0.5 at slow | settle |
+| C7/C0 | 127.62 | | | | dac_array |
 
-These come from `signoff run signoff/dac_unit_array.toml` and `signoff sim
-signoff/lentriadc.toml settle --corner slow` at commit 46cb1ea. The other
-whole-converter benches have not been run on the extracted array yet.
+These come from `signoff run signoff/dac_unit_array.toml` in the same
+`.ci/run` of commit a5c62c8, which passed DRC and LVS and caught the planted
+layout fault (one C5 unit's bottom plate on the C4 strip) in LVS.
 
 ## Interface
 
