@@ -512,7 +512,8 @@ of commit b0464fd took 28 min 4 s of wall time on 8 cores and printed
 156.9 CPU minutes, which ``/usr/bin/time`` around the same run confirmed
 (9,386 s user and 26 s system). That is over the 120 CPU minutes that CI
 allows on a 2-core machine, so the figure stands in ``signoff/pending``.
-About 110 of those minutes are the ten whole-converter transients (``levels``,
+By the per-run figures under the next heading, about 110 of those minutes are
+the ten whole-converter transients (``levels``,
 ``ripple`` and ``bounce`` at three corners, ``power`` at tt), about 20 the
 30 samples of ``dac_ratio`` and the rest the block benches, the two planted
 faults and the builds. The settings that cut the transients by about 30%,
