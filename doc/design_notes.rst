@@ -518,8 +518,8 @@ the ten whole-converter transients (``levels``,
 30 samples of ``dac_ratio`` and the rest the block benches, the two planted
 faults and the builds. The settings that cut the transients by about 30%,
 and those tried and not kept, are under the next heading. A further cut
-needs fewer time points in each conversion, where the comparator and the
-settle timer set the step, with the codes unchanged.
+needs fewer time points inside each conversion, where most of them fall,
+with the codes unchanged.
 
 Simulation
 ----------
