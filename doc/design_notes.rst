@@ -489,7 +489,9 @@ Clock generator bench stopped at ff, 1.32 V, 85 C
    its first conversion. A shunt of 1 Tohm on every node, a tighter
    truncation-error tolerance and a step held to 0.1 ns each let it finish
    with the same figures (decision hold 22.6 ns). The bench now takes the
-   shunt that the converter decks already use.
+   shunt that the converter decks already use, and
+   ``signoff/crossing_cases.toml`` keeps this case in CI: ``clockgen_meta``
+   and its three rows at ff, 1.32 V, 85 C with wcs passives.
 
 Run times
 ---------
