@@ -63,21 +63,12 @@ echo "cp_pct = $&cp_pct"
 echo "array_ff = $&array_ff"
 echo "unit_ff = $&unit_ff"
 echo "worst_weight_pct = $&worst_weight_pct"
-let ratio = weights[0]/weights[7]
-echo "ratio_c7_c0 = $&ratio"
-let ratio = weights[1]/weights[7]
-echo "ratio_c6_c0 = $&ratio"
-let ratio = weights[2]/weights[7]
-echo "ratio_c5_c0 = $&ratio"
-let ratio = weights[3]/weights[7]
-echo "ratio_c4_c0 = $&ratio"
-let ratio = weights[4]/weights[7]
-echo "ratio_c3_c0 = $&ratio"
-let ratio = weights[5]/weights[7]
-echo "ratio_c2_c0 = $&ratio"
-let ratio = weights[6]/weights[7]
-echo "ratio_c1_c0 = $&ratio"
-let ratio = weights[8]/weights[7]
-echo "ratio_cl_c0 = $&ratio"
+* each bit against C0
+let index = 0
+foreach bit c7 c6 c5 c4 c3 c2 c1 c0 cl
+  let ratio = weights[index]/weights[7]
+  echo "ratio_$bit = $&ratio"
+  let index = index + 1
+end
 .endc
 .end

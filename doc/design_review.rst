@@ -43,7 +43,7 @@ there is none, and the test or run that covers it.
      - Cp is budgeted at 3% of the array with the comparator and sampler
        counted. The levels are placed across the full scale measured with the
        sampler and comparator attached.
-     - ``levels`` prints ``gain_error_pct``, ``top_plate_gain`` and ``cp_ff`` at
+     - ``levels`` prints ``gain_error_pct``, ``top_plate_gain`` and ``cp_pct`` at
        every corner. The model's agreement comes with the model.
    * - 4
      - Logic power priced at the SDC clock is 65 to 150 uW, above the whole

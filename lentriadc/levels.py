@@ -14,7 +14,6 @@ from pathlib import Path
 from . import harness, linearity, waves
 from .run import SimulationError, environment, figure, ngspice
 
-ARRAY_CAPACITANCE = 256 * 7.61e-15
 LEVEL_CODES = (8, 152, 296, 440, 584, 728, 872, 1016)
 # differential input held in the gain deck, each side 0.45 V from vcm
 HELD_INPUT = 0.9
@@ -123,7 +122,8 @@ def main():
     figure("top_plate_gain", gain)
     figure("held_signal_gain", held)
     figure("full_scale_v", full_scale * vref)
-    figure("cp_ff", linearity.top_plate_parasitic(gain, ARRAY_CAPACITANCE) * 1e15)
+    # as a share of the array, which holds whatever the corner and the extraction make of a unit
+    figure("cp_pct", 100 * linearity.top_plate_share(gain))
     for number, item in enumerate(found):
         figure(f"code_{number}", item.code)
     return 0

@@ -70,11 +70,11 @@ def best_fit(levels, codes, vref):
     )
 
 
-def top_plate_parasitic(gain, array_capacitance):
-    """Capacitance beside the array on a top plate that gives this gain, a = C/(C + Cp)."""
+def top_plate_share(gain):
+    """Cp/C, the capacitance beside the array on a top plate against the array, from a = C/(C + Cp)."""
     if gain <= 0:
         raise LevelsError(f"gain {gain} is not positive")
-    return array_capacitance * (1.0 / gain - 1.0)
+    return 1.0 / gain - 1.0
 
 
 def read_levels(path):

@@ -89,19 +89,17 @@ def test_short_run_beside_wide_line_passes(tmp_path):
     assert code == 0, text
 
 
-def test_very_wide_line_needs_more_space(tmp_path):
-    code, text = check(write(tmp_path, "very", pair(METAL2, 12.0, 0.5, 0.4, 11.0)))
+# a too-close pair, then the same pair with a shorter run or a wider space
+@pytest.mark.parametrize("name, layer, wide, thin, space, run_bad, run_good, space_good, message", [
+    ("very", METAL2, 12.0, 0.5, 0.4, 11.0, 9.0, 0.4, "M2.f: 1 Metal2 shapes wider than 10 um, 1 violations"),
+    ("tm2", TOPMETAL2, 6.0, 2.0, 4.0, 55.0, 55.0, 5.1, "TM2.bR: 1 TopMetal2 shapes wider than 5 um, 1 violations"),
+])
+def test_widest_lines_need_more_space(tmp_path, name, layer, wide, thin, space, run_bad, run_good, space_good,
+                                      message):
+    code, text = check(write(tmp_path, name, pair(layer, wide, thin, space, run_bad)))
     assert code == 1
-    assert "M2.f: 1 Metal2 shapes wider than 10 um, 1 violations" in text
-    code, text = check(write(tmp_path, "very_short", pair(METAL2, 12.0, 0.5, 0.4, 9.0)))
-    assert code == 0, text
-
-
-def test_wide_topmetal2(tmp_path):
-    code, text = check(write(tmp_path, "tm2", pair(TOPMETAL2, 6.0, 2.0, 4.0, 55.0)))
-    assert code == 1
-    assert "TM2.bR: 1 TopMetal2 shapes wider than 5 um, 1 violations" in text
-    code, text = check(write(tmp_path, "tm2_apart", pair(TOPMETAL2, 6.0, 2.0, 5.1, 55.0)))
+    assert message in text
+    code, text = check(write(tmp_path, name + "_apart", pair(layer, wide, thin, space_good, run_good)))
     assert code == 0, text
 
 

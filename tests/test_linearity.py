@@ -64,8 +64,8 @@ def test_worst_level_found_in_both_orders():
 
 
 def test_parasitic_from_gain():
-    assert linearity.top_plate_parasitic(0.97, 1.946e-12) == pytest.approx(60.2e-15, rel=0.01)
-    assert linearity.top_plate_parasitic(1.0, 1.946e-12) == 0.0
+    assert linearity.top_plate_share(0.97) == pytest.approx(0.0309, rel=0.01)
+    assert linearity.top_plate_share(1.0) == 0.0
 
 
 @pytest.mark.parametrize("levels, codes", [

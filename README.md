@@ -45,8 +45,8 @@ cell is a corner that the row does not run.
 | differential full scale (V) | 1.007 | 1.009 | 1.005 | at least 1.0 (2 Vpp) | levels | extracted |
 | gain error before trim (%) | +0.74 | +0.91 | +0.51 | reported | levels | extracted |
 | offset error before trim (LSB) | 0.000 | 0.000 | 0.000 | reported | levels | extracted |
-| top-plate gain a = Carray/(Carray + Cp) | 0.977 | 0.979 | 0.974 | at least 0.97 | levels | extracted |
-| top-plate parasitic Cp (fF) | 46.1 | 42.6 | 51.0 | 3% of the array (58 fF) | levels | extracted |
+| top-plate gain a = Carray/(Carray + Cp) | 0.977 | 0.979 | 0.974 | reported, 0.97 budgeted | levels | extracted |
+| top-plate parasitic Cp against the array, 1/a - 1 (%) | 2.37 | 2.19 | 2.62 | reported, 3 budgeted | levels | extracted |
 | held-signal gain, with C3 tracking | 0.970 | 0.970 | 0.970 | | levels | extracted |
 | time from eoc to the next sampling edge (ns) | 539 | 463 | 583 | at least 50 | levels | extracted |
 | comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels | extracted |
@@ -85,9 +85,12 @@ fault) the MSB settling error at slow is 52.7 LSB in the same run.
 Cp is everything on one top plate besides the 256 units: the extracted
 array's own 26.0 fF (1.27% of the array at tt, from
 `signoff run signoff/dac_unit_array.toml` in the same `.ci/run`), the
-sampler, `track_select` and the comparator input. At 46.1 fF it is 2.4% of
-the array at tt and 2.6% at fast, inside the 3% budget, and the full scale
-stays above 1.0 V at every corner.
+sampler, `track_select` and the comparator input. The converter's own
+top-plate gain puts all of it at 2.37% of the array at tt and 2.62% at fast,
+inside the 3% budget, and the full scale stays above 1.0 V at every corner,
+which row `input_range` holds. `levels` now prints this share as `cp_pct`;
+the run above printed it in fF against a nominal 7.61 fF unit (46.1, 42.6 and
+51.0 fF), which undercounts the extracted unit of 7.98 fF.
 
 The power total of the specification (at most 60 uW) adds the routed
 logic's estimate, which comes with the flow, so that row is still open.
