@@ -37,9 +37,9 @@ layout-map:
 layout-figure: $(GDS)
 	$(PYTHON) layout/plot_array.py $(GDS) doc/figures/dac_unit_array.png
 
-benches: benches/ripple.sp benches/power.sp
+benches: benches/ripple.sp benches/bounce.sp benches/power.sp
 
-benches/ripple.sp benches/power.sp: scripts/gen_benches.py lentriadc/harness.py
+benches/ripple.sp benches/bounce.sp benches/power.sp: scripts/gen_benches.py lentriadc/harness.py
 	$(PYTHON) scripts/gen_benches.py
 
 levels: logic
