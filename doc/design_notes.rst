@@ -514,8 +514,9 @@ of commit b0464fd took 28 min 4 s of wall time on 8 cores and printed
 156.9 CPU minutes, which ``/usr/bin/time`` around the same run confirmed
 (9,386 s user and 26 s system). The same run on a clean clone of commit
 a69a9a9, which adds the 40 s crossing case, took 30 min 21 s and printed
-171.4 CPU minutes, with every figure equal to the first run's, so the CPU
-time of one run scatters by about 10% on this machine. Both are over the 120
+171.4 CPU minutes, and one of commit 4ae4fb7 took 31 min 6 s and printed
+179.1, with every figure equal to the first run's, so the CPU time of one
+run scatters by about 15% on this machine. All are over the 120
 CPU minutes that CI allows on a 2-core machine, so the figure stands in
 ``signoff/pending``.
 By the per-run figures under the next heading, about 110 of those minutes are
