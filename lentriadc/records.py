@@ -1,0 +1,68 @@
+"""Code records written by the converter model, one output code a line."""
+
+import re
+
+import numpy
+
+CODES = 1024
+CODE = re.compile(r"[+-]?[0-9]+")
+END = re.compile(r"end\s+([0-9]+)")
+
+
+class RecordError(ValueError):
+    """A code record that is missing, empty, truncated or garbled."""
+
+
+def read_codes(path):
+    """Codes of a record as an integer array.
+
+    The last line is 'end N', N being the number of codes above it, so a record
+    cut short anywhere is refused. Blank lines are skipped.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+
+    codes, declared = [], None
+    last = 0
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text:
+            continue
+        last = number
+        if declared is not None:
+            raise RecordError(f"{path}:{number}: {text!r} after the end line")
+        end = END.fullmatch(text)
+        if end:
+            declared = int(end.group(1))
+            if declared != len(codes):
+                raise RecordError(f"{path}:{number}: end line says {declared} codes, "
+                                  f"{len(codes)} found above it")
+            continue
+        if text.startswith("end"):
+            raise RecordError(f"{path}:{number}: unreadable end line {text!r}")
+        if not CODE.fullmatch(text):
+            raise RecordError(f"{path}:{number}: {text!r} is not an integer code")
+        code = int(text)
+        if not 0 <= code < CODES:
+            raise RecordError(f"{path}:{number}: code {code} is outside 0 to {CODES - 1}")
+        codes.append(code)
+
+    if not codes and declared is None:
+        raise RecordError(f"{path}:{last + 1}: empty record, no codes and no end line")
+    if declared is None:
+        raise RecordError(f"{path}:{last + 1}: no end line after {len(codes)} codes, "
+                          "the record is truncated")
+    if not codes:
+        raise RecordError(f"{path}:{last}: the record holds no codes")
+    return numpy.array(codes, dtype=numpy.int64)
+
+
+def write_codes(path, codes):
+    """Write codes in the format that read_codes takes."""
+    lines = [str(int(code)) for code in codes]
+    lines.append(f"end {len(lines)}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
