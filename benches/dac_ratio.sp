@@ -84,6 +84,15 @@ foreach element c7 c6 c5 c4 c3 c2 c1 c0 cl
   let steps[4] = top_p[back] - top_p[before]
   let steps[5] = top_n[back] - top_n[before]
   echo "step $element $&steps"
+
+* what is left of the first move 14 ns after it, against its value at the end of the phase.
+* the settle delay less the 1.5 ns budget from ready to the drivers is at least 14.9 ns at
+* every corner, so this is the residue that the next comparison sees, or more
+  let early = floor((start + 14e-9)/tstep + 0.5)
+  let residue = vector(2)
+  let residue[0] = top_p[early] - top_p[up]
+  let residue[1] = top_n[early] - top_n[up]
+  echo "residue $element $&residue"
   let number = number + 1
 end
 .endc

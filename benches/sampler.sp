@@ -73,6 +73,9 @@ while k < 5
   meas tran thn find v(topn) at=$&thold
   let pedestal_p[k] = th - te
   let pedestal_n[k] = thn - ten
+  let level_p = th - te
+  let level_n = thn - ten
+  echo "pedestal at level $&k: $&level_p $&level_n"
   let k = k + 1
 end
 let pedestal_diff = pedestal_p - pedestal_n

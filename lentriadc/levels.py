@@ -4,14 +4,17 @@ Run by signoff as a command bench at each corner. A short deck first measures th
 top-plate gain a = Carray/(Carray + Cp) of the DAC steps and the gain of the held
 signal, with the sampler, the C3 tracking and the comparator attached. The full scale
 is their ratio times vref, and the levels sit at mid-code across it, the outer two at
-codes 8 and 1016, so that they span 2 Vpp whenever the full scale does.
+codes 8 and 1016, so that they span 2 Vpp whenever the full scale does. The
+real-number model then converts the same inputs with the parameters of block runs at
+this corner, and model_error_lsb is its worst code difference from the transistors.
 """
 
 import math
 import sys
 from pathlib import Path
 
-from . import harness, linearity, waves
+from . import harness, linearity, model, waves
+from .records import RecordError
 from .run import SimulationError, environment, figure, ngspice
 
 LEVEL_CODES = (8, 152, 296, 440, 584, 728, 872, 1016)
@@ -113,6 +116,13 @@ def main():
     levels_read, codes = linearity.read_levels(record)
     fit = linearity.best_fit(levels_read, codes, vref)
 
+    # the model with the parameters of this corner, on the same inputs
+    parameters = model.block_parameters(setting, root, folder)
+    image = model.build(root, folder)
+    predicted = model.levels(image, parameters, folder, levels)
+    if len(predicted) != len(found):
+        raise SimulationError(f"the model gave {len(predicted)} codes for {len(found)} levels")
+
     figure("fit_error_lsb", fit.fit_error_lsb)
     figure("gain_error_pct", fit.gain_error_pct)
     figure("offset_error_lsb", fit.offset_error_lsb)
@@ -124,14 +134,17 @@ def main():
     figure("full_scale_v", full_scale * vref)
     # as a share of the array, which holds whatever the corner and the extraction make of a unit
     figure("cp_pct", 100 * linearity.top_plate_share(gain))
+    figure("model_error_lsb", max(abs(code - item.code) for code, item in zip(predicted, found)))
     for number, item in enumerate(found):
         figure(f"code_{number}", item.code)
+    for number, code in enumerate(predicted):
+        figure(f"model_code_{number}", code)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, linearity.LevelsError, waves.WavesError) as error:
+    except (SimulationError, linearity.LevelsError, waves.WavesError, RecordError) as error:
         sys.stderr.write(f"levels: {error}\n")
         sys.exit(1)

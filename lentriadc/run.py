@@ -13,11 +13,14 @@ class SimulationError(RuntimeError):
 def environment():
     """The corner and files that signoff hands to a command bench."""
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF",
-             "SIGNOFF_VCM", "SIGNOFF_CORNER"]
+             "SIGNOFF_VCM", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    found = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    # a plain corner has no mismatch sample
+    found["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    return found
 
 
 def ngspice(deck_text, folder, name):

@@ -1,0 +1,325 @@
+"""Model bench: block runs at the corner and mismatch sample, then the real-number model.
+
+The block decks are the project's own benches, run here through the corner's header and
+netlist: the DAC steps of both extracted arrays with their drivers (which also give each
+bit's settling residue and the top-plate gain), the comparator's offset and its noise
+from .noise, the sampler's on-resistance and pedestal against input, and the array's
+capacitance. Their figures become the parameters of model/, which converts a coherent
+sine and a slow ramp.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import dac_ratio, histogram, spectrum
+from .records import RecordError, read_codes
+from .run import SimulationError, environment, figure, ngspice
+
+SOURCES = ["tb_model.sv", "adc_model.sv", "sampler_model.sv", "dac_model.sv",
+           "comparator_model.sv", "clock_model.sv"]
+LEVELS = 5
+C3_UNITS = 8
+UNITS = 256
+
+SINE_SAMPLES = 4096
+SINE_CYCLES = 2007
+SINE_DBFS = -0.5
+# a ramp over 103% of full scale at 12 hits a code, so one hit is 0.083 LSB of DNL
+RAMP_OVERDRIVE = 1.03
+RAMP_HITS = 12
+
+# error sources that the parameter file can switch off, for the noise budget
+SWITCHES = ("kt_c", "tracking", "pedestal", "settling")
+
+
+@dataclass
+class Parameters:
+    vref: float
+    vcm: float
+    kelvin: float
+    seed: int
+    c_array: float
+    top_plate_gain: float
+    steps: dict
+    residues: dict
+    ron: list
+    pedestal_p: list
+    pedestal_n: list
+    offset: float
+    noise: float
+    rsource: float = 50.0
+    switches: dict = field(default_factory=lambda: {name: 1 for name in SWITCHES})
+
+    @property
+    def c_total(self):
+        """Everything on one top plate, array and parasitic, from the top-plate gain."""
+        return self.c_array / self.top_plate_gain
+
+    @property
+    def c_track(self):
+        """What the sampler charges in track, since C3's bottom plate follows the input."""
+        return self.c_total - self.c_array * C3_UNITS / UNITS
+
+    @property
+    def held_gain(self):
+        """Differential held signal over input, after C3 returns to vcm."""
+        c3 = self.steps["c3"]
+        share_p = c3.p_up / (self.vref - self.vcm)
+        share_n = c3.n_up / -self.vcm
+        return 1 - (share_p + share_n) / 2
+
+    @property
+    def lsb(self):
+        """Top-plate LSB: the whole differential swing over 1022 codes, as dac_ratio takes it."""
+        up = sum(step.p_up - step.n_up for step in self.steps.values())
+        down = sum(step.n_down - step.p_down for step in self.steps.values())
+        return (up + down) / (2 * (dac_ratio.CODES // 2 - 1))
+
+    @property
+    def full_scale(self):
+        """Peak differential input at the ends of the code range."""
+        return dac_ratio.CODES / 2 * self.lsb / self.held_gain
+
+
+def bench_deck(path, root, includes):
+    """A bench deck of the project, with the corner's header and netlist after its title."""
+    lines = Path(path).read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root)).replace("../spice/", f"{root}/spice/")
+    return "\n".join([lines[0]] + [f".include {item}" for item in includes] + [body, ""])
+
+
+def array_deck(includes):
+    return "\n".join([
+        "top-plate capacitance of one array, every bottom plate grounded",
+        *[f".include {item}" for item in includes],
+        "xarray top 0 0 0 0 0 0 0 0 0 0 dac_unit_array",
+        "vtop top 0 dc {vcm} ac 1",
+        ".ac lin 1 1meg 1meg",
+        ".control",
+        "run",
+        "let c_array = abs(imag(i(vtop)))/(2*pi*1e6)",
+        'echo "c_array = $&c_array"',
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def named_value(log, name):
+    """The number in the last line "name = number" of a log."""
+    found = None
+    for line in log.splitlines():
+        words = line.strip().strip('"').replace("=", " = ").split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            try:
+                found = float(words[2])
+            except ValueError:
+                raise SimulationError(f"garbled line: {line.strip()!r}") from None
+    if found is None or not math.isfinite(found):
+        raise SimulationError(f"{name} missing from the log")
+    return found
+
+
+def level_values(log, prefix, count):
+    """Lines "PREFIX k: v1 [v2 ...]" for k = 0 to count-1, as lists of floats."""
+    found = {}
+    for line in log.splitlines():
+        text = line.strip().strip('"')
+        if not text.startswith(prefix):
+            continue
+        head, _, tail = text[len(prefix):].partition(":")
+        try:
+            index = int(head)
+            values = [float(word) for word in tail.split()]
+        except ValueError:
+            raise SimulationError(f"garbled line: {line.strip()!r}") from None
+        if index in found or not 0 <= index < count or not values \
+                or not all(map(math.isfinite, values)):
+            raise SimulationError(f"garbled line: {line.strip()!r}")
+        found[index] = values
+    if sorted(found) != list(range(count)):
+        raise SimulationError(f"lines '{prefix}' incomplete: {sorted(found)}")
+    return [found[index] for index in range(count)]
+
+
+def read_residues(log):
+    """{element: (P plate, N plate)} from the lines "residue ELEMENT p n"."""
+    found = {}
+    for line in log.splitlines():
+        words = line.strip().strip('"').split()
+        if not words or words[0] != "residue":
+            continue
+        try:
+            values = [float(word) for word in words[2:]]
+        except ValueError:
+            raise SimulationError(f"garbled line: {line.strip()!r}") from None
+        if len(values) != 2 or words[1] not in dac_ratio.ELEMENTS or words[1] in found \
+                or not all(map(math.isfinite, values)):
+            raise SimulationError(f"garbled line: {line.strip()!r}")
+        found[words[1]] = tuple(values)
+    missing = [element for element in dac_ratio.ELEMENTS if element not in found]
+    if missing:
+        raise SimulationError("no residue for " + ", ".join(missing))
+    return found
+
+
+def block_parameters(setting, root, folder):
+    includes = [setting["header"], setting["netlist"]]
+    benches = root / "benches"
+
+    log = ngspice(array_deck(includes), folder, "array")
+    c_array = named_value(log, "c_array")
+
+    log = ngspice(bench_deck(benches / "dac_ratio.sp", root, includes), folder, "dac")
+    try:
+        steps = dac_ratio.read_steps(log)
+    except dac_ratio.RatioError as error:
+        raise SimulationError(f"dac steps: {error}") from None
+    residues = read_residues(log)
+
+    log = ngspice(bench_deck(benches / "comparator.sp", root, includes), folder, "comparator")
+    offset = named_value(log, "offset_mv") * 1e-3
+
+    log = ngspice(bench_deck(benches / "comparator_noise.sp", root, includes), folder,
+                  "comparator_noise")
+    noise = named_value(log, "noise_mv") * 1e-3
+
+    log = ngspice(bench_deck(benches / "sampler.sp", root, includes), folder, "sampler")
+    ron = [values[0] for values in level_values(log, "ron at level ", LEVELS)]
+    pedestals = level_values(log, "pedestal at level ", LEVELS)
+    if any(value <= 0 for value in ron):
+        raise SimulationError(f"on-resistance not positive: {ron}")
+
+    vref, vcm = float(setting["vref"]), float(setting["vcm"])
+    gain = sum(step.p_up for step in steps.values()) / (vref - vcm)
+    if not 0.5 < gain < 1.1:
+        raise SimulationError(f"top-plate gain {gain:.4f} is not plausible")
+    if not 0.5e-12 < c_array < 10e-12:
+        raise SimulationError(f"array capacitance {c_array:.4g} F is not plausible")
+
+    # the N side's levels run from 1.0 V down to 0, so its table is turned round to rise
+    return Parameters(
+        vref=vref, vcm=vcm,
+        kelvin=float(setting["temp"]) + 273.15,
+        seed=int(setting["seed"] or 1),
+        c_array=c_array, top_plate_gain=gain,
+        steps=steps, residues=residues,
+        ron=ron,
+        pedestal_p=[values[0] for values in pedestals],
+        pedestal_n=[values[1] for values in reversed(pedestals)],
+        offset=offset, noise=noise,
+    )
+
+
+def parameter_lines(parameters):
+    """The model's parameter file, one "name index value" line each."""
+    lines = [("vref", 0, parameters.vref), ("vcm", 0, parameters.vcm),
+             ("kelvin", 0, parameters.kelvin), ("rsource", 0, parameters.rsource),
+             ("ctrack", 0, parameters.c_track), ("csample", 0, parameters.c_total),
+             ("offset", 0, parameters.offset), ("noise", 0, parameters.noise),
+             ("seed", 0, parameters.seed)]
+    lines += [(name, 0, value) for name, value in parameters.switches.items()]
+    for level in range(LEVELS):
+        lines += [("ron", level, parameters.ron[level]),
+                  ("pedestal_p", level, parameters.pedestal_p[level]),
+                  ("pedestal_n", level, parameters.pedestal_n[level])]
+    # the model counts element 8 as CL and 7 to 0 as C7 to C0
+    for name in dac_ratio.ELEMENTS:
+        index = 8 if name == "cl" else int(name[1])
+        step = parameters.steps[name]
+        lines += [("p_up", index, step.p_up), ("n_up", index, step.n_up),
+                  ("p_down", index, step.p_down), ("n_down", index, step.n_down),
+                  ("residue_p", index, parameters.residues[name][0]),
+                  ("residue_n", index, parameters.residues[name][1])]
+    return "".join(f"{name} {index} {value:.9e}\n" for name, index, value in lines)
+
+
+def build(root, folder):
+    """The model compiled with the conversion control, in folder."""
+    image = Path(folder) / "model.vvp"
+    sources = [str(root / "model" / name) for name in SOURCES] + [str(root / "rtl" / "sar_logic.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)] + sources,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not image.exists():
+        sys.stderr.write(result.stdout[-2000:])
+        raise SimulationError("the model did not compile")
+    return image
+
+
+def convert(image, parameters, folder, name, stimulus, **settings):
+    """Run the model on one stimulus; the codes it wrote."""
+    folder = Path(folder)
+    parameter_file = folder / f"{name}.parameters"
+    parameter_file.write_text(parameter_lines(parameters))
+    record = folder / f"{name}.codes"
+    arguments = [f"+parameters={parameter_file.name}", f"+record={record.name}",
+                 f"+stimulus={stimulus}"] + [f"+{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(["vvp", "-n", image.name] + arguments, cwd=folder,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
+        sys.stderr.write(result.stdout[-2000:])
+        raise SimulationError(f"the model failed on {name}")
+    return read_codes(record)
+
+
+def sine(image, parameters, folder, name="sine"):
+    amplitude = parameters.full_scale * 10 ** (SINE_DBFS / 20)
+    codes = convert(image, parameters, folder, name, "sine", samples=SINE_SAMPLES,
+                    cycles=SINE_CYCLES, amplitude=f"{amplitude:.9g}")
+    return spectrum.analyse(codes, cycles=SINE_CYCLES)
+
+
+def ramp(image, parameters, folder, name="ramp"):
+    span = RAMP_OVERDRIVE * parameters.full_scale
+    samples = int(math.ceil(RAMP_HITS * dac_ratio.CODES * RAMP_OVERDRIVE))
+    codes = convert(image, parameters, folder, name, "ramp", samples=samples, updates=1,
+                    low=f"{-span:.9g}", high=f"{span:.9g}")
+    return histogram.analyse(histogram.count_hits(codes))
+
+
+def levels(image, parameters, folder, inputs, name="levels"):
+    """Codes of DC differential inputs."""
+    (Path(folder) / f"{name}.inputs").write_text("".join(f"{value:.9e}\n" for value in inputs))
+    return convert(image, parameters, folder, name, "levels", levels=f"{name}.inputs", updates=1)
+
+
+def main():
+    setting = environment()
+    root = Path.cwd()
+    folder = Path(setting["dir"])
+
+    parameters = block_parameters(setting, root, folder)
+    image = build(root, folder)
+    tone = sine(image, parameters, folder)
+    linearity = ramp(image, parameters, folder)
+
+    figure("sndr_db", tone.sndr_db)
+    figure("sfdr_db", tone.sfdr_db)
+    figure("enob", tone.enob)
+    figure("signal_dbfs", tone.signal_dbfs)
+    figure("dnl_lsb", abs(linearity.worst_dnl))
+    figure("dnl_code", linearity.worst_dnl_code)
+    figure("inl_lsb", abs(linearity.worst_inl))
+    figure("missing_codes", linearity.missing_codes)
+    figure("offset_mv", parameters.offset * 1e3)
+    figure("comparator_noise_lsb", parameters.noise / (parameters.full_scale / 512))
+    figure("ron_max_ohm", max(parameters.ron))
+    figure("top_plate_gain", parameters.top_plate_gain)
+    figure("held_gain", parameters.held_gain)
+    figure("full_scale_v", parameters.full_scale)
+    figure("c_total_pf", parameters.c_total * 1e12)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, RecordError, spectrum.SpectrumError, histogram.HistogramError) as error:
+        sys.stderr.write(f"model: {error}\n")
+        sys.exit(1)

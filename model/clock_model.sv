@@ -1,0 +1,36 @@
+`timescale 1ns / 1ps
+
+// The delay-line clock as fixed delays: the first comparison after clks falls, the
+// decision, ready and the settle delay to the next comparison. Times are in ns and do
+// not move a code; the settling residue that the settle delay leaves is in the DAC.
+module clock_model (
+    input  logic clks,
+    input  logic eoc,
+    output logic compclk,
+    output logic ready
+);
+
+    real first = 1.0;
+    real decide = 1.0;
+    real width = 2.0;
+    real settle = 20.0;
+
+    initial begin
+        compclk = 1'b0;
+        ready = 1'b0;
+    end
+
+    always @(negedge clks) begin
+        #(first);
+        while (!eoc && !clks) begin
+            compclk = 1'b1;
+            #(decide);
+            ready = 1'b1;
+            #(width);
+            ready = 1'b0;
+            compclk = 1'b0;
+            #(settle - width);
+        end
+    end
+
+endmodule

@@ -1,0 +1,67 @@
+`timescale 1ns / 1ps
+
+// Both sides' capacitive DAC as the top-plate steps measured on the arrays with their
+// drivers, sampler and comparator attached, so the top-plate parasitic and the
+// capacitor ratios are in every step. Element 8 is CL, elements 7 to 0 are C7 to C0.
+// A step taken while cm is low and dir low moves the P side to vref and the N side to
+// ground (up); dir high does the opposite (down). Steps add, since the arrays are linear.
+module dac_model (
+    input  real        held_p,
+    input  real        held_n,
+    input  real        input_p,
+    input  real        input_n,
+    input  logic [8:0] cm,
+    input  logic [8:0] dir,
+    output real        top_p,
+    output real        top_n
+);
+
+    localparam int ELEMENTS = 9;
+
+    real p_up [0:ELEMENTS-1];
+    real n_up [0:ELEMENTS-1];
+    real p_down [0:ELEMENTS-1];
+    real n_down [0:ELEMENTS-1];
+    real residue_p [0:ELEMENTS-1];
+    real residue_n [0:ELEMENTS-1];
+    real vref = 1.0;
+    real vcm = 0.5;
+    bit  settling_error = 1'b1;
+
+    // C3 tracks the input in track and returns to vcm once the switches open, a move
+    // of (vcm - input) on its bottom plate, scaled as its vref step is
+    function automatic real c3_return(input real step, input real level, input real input_level);
+        return step / level * (vcm - input_level);
+    endfunction
+
+    logic [8:0] previous_cm = '1;
+    int latest = -1;
+
+    always @(cm or dir or held_p or held_n or input_p or input_n) begin
+        real sum_p, sum_n;
+        for (int element = 0; element < ELEMENTS; element++)
+            if (previous_cm[element] && !cm[element]) latest = element;
+        if (&cm) latest = -1;
+        previous_cm = cm;
+
+        sum_p = held_p + c3_return(p_up[3], vref - vcm, input_p);
+        sum_n = held_n + c3_return(n_up[3], -vcm, input_n);
+        for (int element = 0; element < ELEMENTS; element++) begin
+            if (!cm[element]) begin
+                sum_p = sum_p + (dir[element] ? p_down[element] : p_up[element]);
+                sum_n = sum_n + (dir[element] ? n_down[element] : n_up[element]);
+            end
+        end
+
+        // the element that moved last has not quite settled by the next comparison.
+        // a move down on one side is the move up of the other side mirrored, since the
+        // P side going to ground takes the same path as the N side in the up step
+        if (settling_error && latest >= 0) begin
+            sum_p = sum_p + (dir[latest] ? residue_n[latest] : residue_p[latest]);
+            sum_n = sum_n + (dir[latest] ? residue_p[latest] : residue_n[latest]);
+        end
+        top_p = sum_p;
+        top_n = sum_n;
+    end
+
+endmodule

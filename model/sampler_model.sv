@@ -1,0 +1,77 @@
+`timescale 1ns / 1ps
+
+// One side's bootstrapped switch and its share of the top plate. In track the plate
+// follows the input through the source and the switch, with the on-resistance read
+// from a table against the input; the input is taken as a straight line between
+// updates, so each update is the exact first-order response to a ramp.
+module sampler_model (
+    input  real  vin,
+    input  logic clks,
+    output real  held,
+    output real  sampled_input
+);
+
+    localparam int LEVELS = 5;
+    localparam real BOLTZMANN = 1.380649e-23;
+
+    // from the block runs of the corner
+    real ron [0:LEVELS-1];
+    real pedestal [0:LEVELS-1];
+    real level_low = 0.0;
+    real level_step = 0.25;
+    real rsource = 50.0;
+    real ctrack = 2.0e-12;
+    real csample = 2.0e-12;
+    real kelvin = 300.0;
+    bit  noisy = 1'b1;
+    bit  tracking_error = 1'b1;
+    bit  pedestal_error = 1'b1;
+    integer seed = 1;
+
+    real plate = 0.0;
+    real previous_input = 0.0;
+    realtime previous_time = 0.0;
+
+    // linear between the levels of the table, flat beyond its ends
+    function automatic real lookup(input bit of_pedestal, input real level);
+        real position, share, below, above;
+        int index;
+        position = (level - level_low) / level_step;
+        if (position < 0.0) position = 0.0;
+        if (position > LEVELS - 1) position = LEVELS - 1;
+        index = $rtoi(position);
+        if (index > LEVELS - 2) index = LEVELS - 2;
+        share = position - index;
+        below = of_pedestal ? pedestal[index] : ron[index];
+        above = of_pedestal ? pedestal[index+1] : ron[index+1];
+        return below + share * (above - below);
+    endfunction
+
+    function automatic real gaussian();
+        return $dist_normal(seed, 0, 1_000_000) / 1.0e6;
+    endfunction
+
+    // track: first-order response to a ramp from the last update
+    always @(vin) begin
+        real span, slope, tau;
+        span = $realtime - previous_time;
+        if (clks && tracking_error && span > 0.0) begin
+            slope = (vin - previous_input) / span;
+            tau = (rsource + lookup(1'b0, 0.5 * (vin + previous_input))) * ctrack * 1e9;
+            plate = vin - slope * tau + (plate - previous_input + slope * tau) * $exp(-span / tau);
+        end else if (clks) begin
+            plate = vin;
+        end
+        previous_input = vin;
+        previous_time = $realtime;
+    end
+
+    // hold: pedestal of the switch, and the sampled kT/C noise
+    always @(negedge clks) begin
+        sampled_input = vin;
+        held = plate;
+        if (pedestal_error) held = held + lookup(1'b1, vin);
+        if (noisy) held = held + gaussian() * $sqrt(BOLTZMANN * kelvin / csample);
+    end
+
+endmodule
