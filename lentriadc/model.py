@@ -252,9 +252,13 @@ def build(root, folder):
 
 def convert(image, parameters, folder, name, stimulus, **settings):
     """Run the model on one stimulus; the codes it wrote."""
+    return run_model(image, parameter_lines(parameters), folder, name, stimulus, **settings)
+
+
+def run_model(image, parameter_text, folder, name, stimulus, **settings):
     folder = Path(folder)
     parameter_file = folder / f"{name}.parameters"
-    parameter_file.write_text(parameter_lines(parameters))
+    parameter_file.write_text(parameter_text)
     record = folder / f"{name}.codes"
     arguments = [f"+parameters={parameter_file.name}", f"+record={record.name}",
                  f"+stimulus={stimulus}"] + [f"+{key}={value}" for key, value in settings.items()]
