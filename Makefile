@@ -3,7 +3,7 @@ CONFIG := signoff/lentriadc.toml
 LOGIC := build/logic
 CORNER ?= tt
 
-.PHONY: all logic levels mismatch figure test pytest rtl-test signoff sizing array benches crossings layout layout-map layout-figure clean
+.PHONY: all logic levels mismatch figure figures budget test pytest rtl-test signoff sizing array benches crossings layout layout-map layout-figure clean
 
 all: levels
 
@@ -70,6 +70,24 @@ mismatch: logic
 # one conversion of the last typical levels run, for the design notes
 figure:
 	$(PYTHON) scripts/plot_conversion.py build/signoff/lentriadc.sim.levels/spec/levels/tt/waves.txt 4 doc/figures/conversion_tt.png
+
+# the datasheet's plots, each from a run made here: the model at slow (plain corner and two
+# mismatch samples, the plots take sample 1) and the settle bench at slow on the extracted array
+FIGURES := build/figures
+
+figures: logic $(GDS)
+	rm -rf $(FIGURES) && mkdir -p $(FIGURES)
+	signoff sim $(CONFIG) model --corner slow --samples 2 -j 2 --out $(FIGURES)/model > $(FIGURES)/model.log
+	signoff sim $(CONFIG) settle --corner slow --out $(FIGURES)/settle > $(FIGURES)/settle.log
+	$(PYTHON) scripts/datasheet_figures.py spectrum $(FIGURES)/model/spec/model/slow_sample_1/sine.codes doc/figures/spectrum_slow.png
+	$(PYTHON) scripts/datasheet_figures.py linearity $(FIGURES)/model/spec/model/slow_sample_1/ramp.codes doc/figures/linearity_slow.png
+	$(PYTHON) scripts/datasheet_figures.py settling $(FIGURES)/settle/spec/settle/slow/settle.txt doc/figures/settling_slow.png
+
+# the noise budget: one typical mismatch sample of the model with each error source off in turn
+budget: logic $(GDS)
+	rm -rf build/signoff/budget
+	signoff sim $(CONFIG) model --corner tt --samples 2 -j 2 --out build/signoff/budget > build/budget.log
+	$(PYTHON) scripts/noise_budget.py build/signoff/budget/spec/model/tt_sample_1
 
 rtl-test:
 	mkdir -p build/rtl

@@ -78,6 +78,11 @@ let start = 0.1*vsupply
 let half = 0.5*vsupply
 let vdiff = v(top_p) - v(top_n)
 
+* for the datasheet's settling figure
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt vdiff v(compclk) v(cmb7)
+
 * sampled as compclk starts to rise, since the comparator kickback during the edge is not dac settling
 * first conversion, differential step down
 meas tran ready_down when v(ready)=$&half rise=1 td=250n
