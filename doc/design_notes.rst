@@ -1022,3 +1022,158 @@ two netlists and so two draws, but the full scale that places the levels
 moved by only 0.03 mV between the three runs.
 The target exits non-zero because the ``model_agreement`` row has no figure
 until the model prints ``model_error_lsb``. Its other rows are met.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+``model/`` holds one SystemVerilog file per block: ``sampler_model``,
+``dac_model``, ``comparator_model`` and ``clock_model``, joined in
+``adc_model`` around the conversion control of ``rtl/sar_logic.sv``, and the
+testbench ``tb_model``. Icarus runs it. The command bench ``model``
+(``lentriadc/model.py``) runs the block decks through the corner's header and
+netlist, writes their figures into a parameter file, and runs the model on a
+coherent sine and a slow ramp. ``levels`` runs the same code on its own eight
+inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Used as
+   * - top-plate step of each element, each side, each direction
+     - ``dac_ratio.sp`` on both extracted arrays with drivers, samplers and
+       comparator
+     - bit weights, top-plate gain and the C3 return
+   * - residue 14 ns after each move
+     - ``dac_ratio.sp``
+     - settling error at the next comparison
+   * - top-plate capacitance of one array
+     - own AC deck on the extracted array
+     - kT/C and the track time constant, with Cp from the gain
+   * - on-resistance and pedestal at 0, 0.25, 0.5, 0.75 and 1.0 V
+     - ``sampler.sp``
+     - track lag against input, hold pedestal
+   * - comparator offset
+     - ``comparator.sp``
+     - decision threshold
+   * - comparator input-referred noise, estimate from .noise
+     - ``comparator_noise.sp``
+     - seeded Gaussian noise on every decision
+
+The settle delay less the 1.5 ns budget from ready to the drivers is at least
+14.9 ns at every corner (16.4 ns at fast), so the residue read 14 ns after
+the control edge is at least what the next comparison sees. The DAC deck
+moves each pair from Vcm up and back, so the residue of a move down on one
+side is taken from the move up of the other side, whose bottom plate takes
+the same path to ground. The C3 bottom plate returns to Vcm from the sampled
+input, a move scaled as its Vref step is. Its own track lag (39.5 kohm at
+slow on about 61 fF, 2.4 ns) shifts the top plate by at most 0.06 LSB at
+490 kHz, most of it a phase, and is left out.
+
+One model sample costs about 95 CPU seconds: the DAC deck 39 to 58 s, the
+sampler 12 to 15 s, the comparator offset 9 to 10 s, its noise 3 s, and the
+model's sine (4096 conversions) and ramp (12,660 conversions, 12 hits a code)
+about 16 s in Icarus.
+
+First runs (``signoff sim`` of ``model``, commit 719dc90, extracted array,
+other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SNDR (dB)
+     - SFDR (dB)
+     - worst DNL (LSB)
+     - worst INL (LSB)
+     - missing codes
+   * - tt, 10 samples
+     - 59.08 to 60.71
+     - 67.4 to 80.4
+     - 0.33 to 0.58
+     - 0.37 to 0.78
+     - 0
+   * - slow, 2 samples
+     - 60.31 to 60.65
+     - 71.5 to 75.3
+     - 0.25 to 0.33
+     - 0.38 to 0.46
+     - 0
+   * - slow, 2 samples, boost capacitor at a tenth
+     - 29.55 to 30.33
+     - 31.4 to 32.4
+     - 1.0
+     - 31.8 to 34.5
+     - 32 to 35
+
+With the boost capacitor at a tenth the switch gate stops well short of a
+full boost, and the sampler bench at slow reads 354 ohm at 0 V and
+about 35.7 kohm from 0.75 V up (the probe saturates there), so the top
+plate no longer settles in track and the SNDR falls by 30 dB.
+
+Noise budget
+~~~~~~~~~~~~
+
+``make budget`` runs the model at tt with mismatch and then reruns the sine
+of sample 1 with one error source removed at a time
+(``scripts/noise_budget.py``). The table below comes from sample 3 of the tt
+run above, the worst of the ten. Capacitor mismatch off spreads each side's
+measured total over its elements in proportion to their units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - SNDR (dB)
+     - noise and distortion (LSB²)
+     - share (LSB²)
+     - budget (LSB²)
+   * - every source
+     - 59.08
+     - 0.144
+     -
+     - 0.118
+   * - comparator noise off
+     - 59.33
+     - 0.136
+     - 0.008
+     - 0.023
+   * - kT/C off
+     - 59.09
+     - 0.144
+     - 0.0003
+     - 0.001
+   * - capacitor mismatch off
+     - 60.92
+     - 0.095
+     - 0.050
+     - 0.011
+   * - track on-resistance off
+     - 58.95
+     - 0.149
+     - -0.005
+     -
+   * - hold pedestal off
+     - 59.04
+     - 0.146
+     - -0.001
+     -
+   * - settling residue off
+     - 59.08
+     - 0.144
+     - 0.000
+     -
+   * - quantisation alone
+     - 61.47
+     - 0.083
+     - 0.061
+     - 0.083
+
+Quantisation and the comparator noise land on the budget (the noise
+estimate is 0.097 LSB rms at tt, under the 0.15 budgeted). Capacitor mismatch
+costs about five times the 0.011 LSB² of the plan in this sample, which is
+the worst of ten at tt. The sampler, pedestal and settling terms are below
+the noise of the record itself (about 0.09 dB rms for 4096 samples), and
+their small negative shares are that noise. The row of 56 dB at slow holds
+with 4 dB of margin, and the 59 dB stretch goal only just.

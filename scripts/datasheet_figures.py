@@ -72,12 +72,14 @@ def plot_settling(record, out):
     if not after.size:
         raise SystemExit("no MSB move in the record")
     switch = time[after[0]]
-    edges = numpy.flatnonzero((time > switch) & (compclk > 0.1 * half * 2))
+    threshold = 0.2 * half
+    rising = (compclk[1:] >= threshold) & (compclk[:-1] < threshold) & (time[1:] > switch)
+    edges = numpy.flatnonzero(rising) + 1
     if not edges.size:
         raise SystemExit("no comparison after the MSB move")
     edge = time[edges[0]]
     final = numpy.interp(edge + 200e-9, time, difference)
-    window = (time >= switch - 2e-9) & (time <= edge + 5e-9)
+    window = (time >= switch - 2e-9) & (time <= edge + 0.5e-9)
 
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 4.4))
     axes[0].plot((time[window] - switch) * 1e9, difference[window], linewidth=0.8)
