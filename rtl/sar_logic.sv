@@ -15,8 +15,12 @@ module sar_logic (
     logic [9:0] taken;
     logic [9:1] bits;
 
-    always_ff @(posedge ready or posedge clks or posedge reset) begin
-        if (clks || reset) begin
+    // synthesis matches each asynchronous clear to exactly one event, so clks and reset are merged
+    logic clear;
+    assign clear = clks | reset;
+
+    always_ff @(posedge ready or posedge clear) begin
+        if (clear) begin
             taken <= '0;
         end else begin
             taken <= {taken[8:0], 1'b1};
@@ -25,8 +29,8 @@ module sar_logic (
 
     // one flop per decision feeds both its code bit and its dir bit, so the two
     // never disagree; the tenth decision has no dir and goes straight to the output
-    always_ff @(posedge ready or posedge clks or posedge reset) begin
-        if (clks || reset) begin
+    always_ff @(posedge ready or posedge clear) begin
+        if (clear) begin
             bits <= '0;
         end else begin
             for (int k = 0; k < 9; k++) begin
@@ -52,8 +56,8 @@ module sar_logic (
         end
     end
 
-    always_ff @(negedge ready or posedge clks or posedge reset) begin
-        if (clks || reset) begin
+    always_ff @(negedge ready or posedge clear) begin
+        if (clear) begin
             eoc <= 1'b0;
         end else begin
             eoc <= taken[9];
