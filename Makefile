@@ -3,7 +3,7 @@ CONFIG := signoff/lentriadc.toml
 LOGIC := build/logic
 CORNER ?= tt
 
-.PHONY: all logic levels mismatch figure test pytest rtl-test signoff sizing array benches crossings layout layout-map layout-figure clean
+.PHONY: all logic flow levels mismatch figure test pytest rtl-test signoff sizing array benches crossings layout layout-map layout-figure clean
 
 all: levels
 
@@ -16,6 +16,10 @@ $(LOGIC)/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv
 	cp rtl/sar_logic.sv $(LOGIC)/sar_logic.v
 	cd $(LOGIC) && ngspice -b vlnggen -- --top-module sar_cosim sar_cosim.v sar_logic.v > vlnggen.log 2>&1
 	test -f $@
+
+# sar_logic through the stock flow, with its slack at slow and fast
+flow:
+	sh flow/flow.sh build/flow
 
 array: spice/dac_unit_array.spice
 
