@@ -9,7 +9,6 @@ work=$(cd "$work" && pwd)
 platform=ihp-sg13g2
 results=$work/results/$platform/sar_logic/base
 logs=$work/logs/$platform/sar_logic/base
-reports=$work/reports/$platform/sar_logic/base
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 fail() {
@@ -42,33 +41,4 @@ for corner in slow fast; do
     fi
 done
 
-figure() {
-    value=$(sed -n "s/^$1 = \([-0-9.e+]*\)$/\1/p" "$2" | tail -n 1)
-    test -n "$value" || fail "no $1 in $2"
-    echo "$value"
-}
-
-setup_slow=$(figure setup_slack_ns_slow "$work/timing_slow.log")
-setup_fast=$(figure setup_slack_ns_fast "$work/timing_fast.log")
-hold_slow=$(figure hold_slack_ns_slow "$work/timing_slow.log")
-hold_fast=$(figure hold_slack_ns_fast "$work/timing_fast.log")
-cells=$(figure cell_count_slow "$work/timing_slow.log")
-area=$(figure area_um2_slow "$work/timing_slow.log")
-
-# violations left by the detailed router, from its report and its own count
-drc_report=$reports/5_route_drc.rpt
-test -f "$drc_report" || fail "no detailed routing report"
-listed=$(grep -c '^violation type' "$drc_report" || true)
-counted=$(sed -n 's/.*DRT-0199\]  *Number of violations = \([0-9]*\)\.$/\1/p' "$logs/5_2_route.log" | tail -n 1)
-test -n "$counted" || fail "no violation count in the detailed routing log"
-test "$listed" -eq "$counted" || fail "the routing report lists $listed violations, the router counted $counted"
-
-echo "setup_slack_slow_ns = $setup_slow"
-echo "setup_slack_fast_ns = $setup_fast"
-echo "hold_slack_slow_ns = $hold_slow"
-echo "hold_slack_fast_ns = $hold_fast"
-awk -v a="$setup_slow" -v b="$setup_fast" 'BEGIN { print "setup_slack_ns = " (a < b ? a : b) }'
-awk -v a="$hold_slow" -v b="$hold_fast" 'BEGIN { print "hold_slack_ns = " (a < b ? a : b) }'
-echo "route_violations = $counted"
-echo "cell_count = $cells"
-echo "area_um2 = $area"
+PYTHONPATH=$root${PYTHONPATH:+:$PYTHONPATH} python3 -m lentriadc.flow_report timing "$work"

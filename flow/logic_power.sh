@@ -38,15 +38,4 @@ if ! POWER_LIBERTY=$kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib POWER_ODB=$results/
     fail "the power run stopped"
 fi
 
-unannotated=$(sed -n 's/^unannotated  *\([0-9]*\)$/\1/p' "$work/power.log")
-test -n "$unannotated" || fail "no activity annotation report"
-test "$unannotated" -eq 0 || fail "$unannotated pins have no activity from the VCD"
-
-for part in internal switching leakage total; do
-    value=$(sed -n "s/^${part}_uw = \([-0-9.e+]*\)$/\1/p" "$work/power.log")
-    test -n "$value" || fail "no $part power in $work/power.log"
-    case $part in
-        total) echo "logic_uw = $value" ;;
-        *) echo "logic_${part}_uw = $value" ;;
-    esac
-done
+PYTHONPATH=$root${PYTHONPATH:+:$PYTHONPATH} python3 -m lentriadc.flow_report power "$work"
