@@ -3,7 +3,7 @@ CONFIG := signoff/lentriadc.toml
 LOGIC := build/logic
 CORNER ?= tt
 
-.PHONY: all logic flow levels mismatch figure test pytest rtl-test signoff sizing array benches crossings layout layout-map layout-figure clean
+.PHONY: all logic flow logic-power levels mismatch figure test pytest rtl-test signoff sizing array benches crossings layout layout-map layout-figure clean
 
 all: levels
 
@@ -20,6 +20,10 @@ $(LOGIC)/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv
 # sar_logic through the stock flow, with its slack at slow and fast
 flow:
 	sh flow/flow.sh build/flow
+
+# the routed logic's power at typical, activity from 40 conversions of its netlist
+logic-power:
+	sh flow/logic_power.sh build/logic_power
 
 array: spice/dac_unit_array.spice
 

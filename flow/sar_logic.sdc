@@ -1,7 +1,8 @@
 current_design sar_logic
 
-# ready at fast, the quickest corner (clockgen bench, schematic): 18.16 ns from one rising edge
-# to the next at the shortest, high for 1.27 ns. The flow takes its synthesis target from clk_period.
+# ready at fast, the quickest corner (clockgen bench, schematic): 18.16 ns between rising edges at
+# the shortest, and high for 1.27 ns (ready_width_ns). The flow takes its synthesis target from
+# clk_period.
 set clk_period 18.0
 set ready_high 1.2
 create_clock -name ready -period $clk_period -waveform [list 0 $ready_high] [get_ports ready]
