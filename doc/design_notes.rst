@@ -1022,3 +1022,180 @@ two netlists and so two draws, but the full scale that places the levels
 moved by only 0.03 mV between the three runs.
 The target exits non-zero because the ``model_agreement`` row has no figure
 until the model prints ``model_error_lsb``. Its other rows are met.
+
+Conversion control through the stock flow
+------------------------------------------
+
+``flow/flow.sh`` takes ``rtl/sar_logic.sv`` through the stock OpenROAD flow to
+sg13g2_stdcell in a work folder (``build/flow`` by default, the run folder
+under signoff), then times the routed design in one OpenROAD session per
+corner. Each session reads the kit's Liberty of that corner, the project's SDC
+and parasitics that OpenRCX extracts from the routed database with the flow's
+rules, scaled by 1.11 at slow and 0.89 at fast, since the flow has one set of
+rules and the sign-off command's timing check puts its RC corners about 11%
+from nominal. The flow repairs at both corners (``CORNERS = slow fast``) with
+a hold margin of 0.1 ns and a setup margin of 0.05 ns. The ihp-sg13g2 settings
+are a clock-tree cluster size of 8 and a buffer distance of 100 um, tracks at
+0.48 um in x and 0.42 um in y on Metal1 to Metal5, a global-routing layer
+adjustment of 0.3 and fill without decap cells. The port budgets count from
+the ready pin, where the clock generator was measured, so they do not move
+with the clock tree, and the stock repair after clock tree synthesis is kept.
+
+.. list-table:: Constraints of ``flow/sar_logic.sdc``
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Source
+   * - ready period
+     - 18.0 ns
+     - shortest interval between rising ready edges at fast, 18.16 ns, from
+       the waveform of ``signoff sim signoff/lentriadc.toml clockgen --corner fast``
+       (schematic), which also printed ``bits_ns`` = 166.25 and
+       ``settle_delay_min_ns`` = 16.41
+   * - ready high time
+     - 1.2 ns
+     - ``ready_width_ns`` = 1.267 at fast in the same run. eoc is loaded on
+       the falling ready, so this is the time from the taken[9] register to
+       the eoc register.
+   * - derate
+     - 0.95 early, 1.05 late
+     - the specification's 5%
+   * - decision, latest
+     - 0.83 ns before the rising ready
+     - ``decision_setup_ns`` of ``clockgen``, least over tt, slow and fast
+       (design review R2-2)
+   * - decision, earliest change
+     - 16.4 ns after the rising ready
+     - ``decision_hold_ns`` of ``clockgen_meta``, least over the corners
+   * - cm, dir
+     - within 1.3 ns of the rising ready
+     - 1.5 ns from ready to the driver inputs at slow, less 0.2 ns for the
+       interface buffer
+   * - code
+     - within 1.2 ns of the rising ready
+     - settled within the high time of ready, before eoc starts to rise
+   * - eoc
+     - within 5 ns of the falling ready
+     - it stops the clock generator, well inside the 16.4 ns settle delay
+   * - clks, reset
+     - release within 1 ns, removal not checked
+     - asynchronous clears. The first rising ready follows the falling clks
+       by 2.6 ns at fast, and reset is released while clks is high.
+
+The table below is from ``signoff sim signoff/lentriadc.toml flow`` at commit
+7e49bf7, on the routed layout with extracted parasitics.
+
+.. list-table:: Routed conversion control
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack (ns)
+     - 0.128
+     - 0.643
+   * - worst hold slack (ns)
+     - 0.320
+     - 0.133
+   * - cm and dir, worst arrival after the rising ready (ns)
+     - 1.02
+     -
+   * - routing violations
+     - 0
+     -
+   * - cells, without fill
+     - 128
+     -
+   * - cell area (um\ :sup:`2`)
+     - 2511.1
+     -
+
+The worst setup path at slow is the release of clks and reset (0.65 ns
+against the 1 ns bound less the recovery time), and the worst hold path is
+taken[6] to taken[7] at fast. The die is 105.8 um square, most of it the
+margin for the stock power ring. The 30 registers take 1470 um\ :sup:`2`, so
+the area is several times the few hundred um\ :sup:`2` first assumed. One flow
+run took 69 CPU seconds (53 s user, 16 s system) and 58 s of wall time with
+two threads.
+
+Routed logic power
+~~~~~~~~~~~~~~~~~~
+
+``flow/logic_power.sh`` runs the flow script in its work folder
+(``make logic-power`` uses ``build/logic_power``), simulates the routed
+netlist in Icarus with the kit's sg13g2_stdcell models under
+``benches/tb_logic_power.sv``, and reads the VCD into OpenROAD at typical
+(typ_1p20V_25C, with parasitics extracted from the routed layout at
+nominal). The testbench converts as the logic
+bench does, at 1 MS/s with a 250 ns track and ten ready pulses 25 ns apart,
+over 40 conversions of codes spread across the range by a stride of 419, and
+checks every code. The SDC's ready clock is replaced by a virtual clock, so
+every pin, the clock tree included, takes its activity from the VCD, and the
+script fails if the estimate moves when the virtual clock's period changes.
+
+.. list-table:: Logic power at typical and 1 MS/s, commit 7e49bf7, ``make logic-power``
+   :header-rows: 1
+
+   * - Part
+     - uW
+   * - internal
+     - 23.54
+   * - switching
+     - 4.29
+   * - leakage
+     - 0.03
+   * - total (``logic_uw``)
+     - 27.86
+
+A hand figure gives about 16 uW. The 30 registers take 11 fJ on the rising
+and 21 fJ on the falling clock pin (typical Liberty) at 10 pulses per
+conversion, 9.6 uW. The clock tree's 0.15 pF of extracted capacitance at 20
+transitions per microsecond is 2.2 uW, and its nine buf_4 take about 19 fJ a
+transition, 3.4 uW. The data and the outputs add about 1 uW. The difference
+to OpenROAD's figure is the Liberty's default internal-power groups, which
+OpenSTA adds with a weight of one beside the conditional groups of the same
+pin. OpenROAD's power trace (``sta::set_debug power 2``) of the same run puts
+10.0 uW there, 9.5 uW of it on the registers' clock pins, and the estimate
+without them is 17.9 uW against the 18 uW budget. ``logic_uw`` stays
+OpenROAD's figure, which is the larger.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Slang front end rejected the asynchronous clears
+   Synthesis stopped with "condition cannot be matched to any signal from the
+   event list" on ``@(posedge ready or posedge clks or posedge reset)`` with
+   ``if (clks || reset)``. The slang front end maps each asynchronous clear to
+   exactly one event. The RTL now merges clks and reset into one ``clear``
+   signal, and the logic bench and the ``dir_inverted`` fault give the same
+   results as before.
+
+Stock global routing step dropped the ready waveform
+   The SDC written after global routing had ready high for half the period,
+   so the reports of the later steps timed eoc against 9 ns instead of
+   1.2 ns. The step redefines the clock with its period only before it writes
+   the SDC. ``flow/post_grt.tcl`` sources the project's SDC again at the end
+   of that step.
+
+eoc budget taken from the wrong edge
+   The first SDC gave eoc an output delay against the rising ready, so the
+   flow reported -4.85 ns for a path that starts on the falling edge. eoc's
+   budget now counts from the falling ready (``-clock_fall``).
+
+Icarus could not read the kit's specify blocks
+   iverilog stops on the kit's edge-sensitive paths with ``ifnone``. The
+   activity run compiles with ``-gno-specify``, which skips the specify
+   blocks, since only the function is needed.
+
+Clock period priced the clock tree
+   With the SDC's ready clock, OpenROAD took the tree's activity from the
+   18 ns period and ignored the VCD on those pins, which gave 136 uW, and
+   39 uW of it in the tree. The VCD's own ready period is 100 ns on average.
+   The power run replaces the clock with a virtual one and checks that the
+   result does not depend on its period.
+
+VCD ended with every signal unknown
+   The first testbench closed its record with ``$dumpoff``, which writes every
+   signal as x at that instant, and the activity count takes each as half a
+   transition. The testbench now ends the simulation instead.
