@@ -21,7 +21,7 @@ export PLACE_DENSITY    = 0.6
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.1
 
-# clock tree: the Liberty fanout limit of 8 binds the tree too
+# clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
@@ -34,5 +34,6 @@ export MAKE_TRACKS   = $(DESIGN_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
 
+# the SDC again after global routing, under a name that the later steps keep
 export LOGIC_SDC = $(SDC_FILE)
 export POST_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/post_grt.tcl

@@ -18,7 +18,8 @@ fail() {
 sh "$root/flow/flow.sh" "$work" > "$work/flow_figures.log" || fail "the flow failed"
 
 # activity from the routed netlist over 40 conversions at 1 MS/s
-# -gno-specify: the kit's models hold specify paths that Icarus cannot read, and only the function is needed
+# The kit's models hold specify paths that Icarus cannot read, so -gno-specify skips them. Only the
+# function is needed.
 iverilog -g2012 -gno-specify -o "$work/tb_logic_power.vvp" "$root/benches/tb_logic_power.sv" \
     "$results/6_final.v" "$kit/verilog/sg13g2_stdcell.v" "$kit/verilog/sg13g2_udp.v" \
     > "$work/iverilog.log" 2>&1 || fail "iverilog failed, see $work/iverilog.log"
