@@ -1,0 +1,41 @@
+"""Power total at 1 MS/s: the analog part and the references from the power deck, and the
+routed logic's estimate, which this script makes in its own folder with the flow."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .model import named_value
+from .run import SimulationError, figure
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.exists():
+        raise SimulationError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    analog = named_value(text, "analog_uw")
+    references = named_value(text, "reference_uw")
+
+    work = folder / "logic"
+    result = subprocess.run(["sh", "flow/logic_power.sh", str(work)], stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "logic_power.log").write_text(result.stdout)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout[-2000:])
+        raise SimulationError("the routed logic's power estimate failed")
+    logic = named_value(result.stdout, "logic_uw")
+
+    figure("logic_uw", logic)
+    figure("total_uw", analog + references + logic)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        sys.stderr.write(f"power: {error}\n")
+        sys.exit(1)
