@@ -34,7 +34,8 @@ there is none, and the test or run that covers it.
      - serious
      - The layout fault is one C5 unit's bottom plate drawn onto the C4 strip
        (C5 -3.1%, C4 +6.3%).
-     - LVS of the drawn array, which comes with the layout.
+     - Fault ``c5_unit_on_c4``, caught by LVS in
+       ``signoff/dac_unit_array.toml``.
    * - 3
      - The top-plate parasitic Cp scales every DAC step but not the sampled
        input, so a model without it disagrees with the transistors by more
@@ -44,15 +45,20 @@ there is none, and the test or run that covers it.
        counted. The levels are placed across the full scale measured with the
        sampler and comparator attached.
      - ``levels`` prints ``gain_error_pct``, ``top_plate_gain`` and ``cp_pct`` at
-       every corner. The model's agreement comes with the model.
+       every corner. The model takes its bit weights from top-plate steps
+       measured with the sampler and comparator attached, and row
+       ``model_agreement`` holds it within 1 LSB of the transistors on the
+       eight levels at every corner.
    * - 4
      - Logic power priced at the SDC clock is 65 to 150 uW, above the whole
        60 uW, and an inverter-chain delay line costs about 21 uW.
      - serious
      - Logic power from a VCD of the logic bench at 1 MS/s, budget 18 uW. The
        settle delay is an RC or long-channel stage.
-     - ``power`` prints the analog and reference parts. The routed logic
-       estimate comes with the flow.
+     - ``power`` adds the routed logic's estimate from OpenROAD's report
+       with the activity of a VCD of 40 conversions at 1 MS/s, the SDC clock
+       replaced by a virtual one, and prints it as ``logic_uw``; row
+       ``power`` holds the total.
    * - 5
      - At fast, 1.32 V and vin = 1.0 V the boosted node reaches 2.32 V and
        several sampler devices see more than the kit's 1.6 V.
@@ -85,13 +91,16 @@ there is none, and the test or run that covers it.
      - moderate
      - Comparator noise at most 0.15 LSB rms, giving 60.0 dB before
        distortion.
-     - The comparator noise estimate from ``.noise``. The model at typical
-       with each error source off in turn comes with the model.
+     - The comparator noise estimate from ``.noise``. ``make budget`` runs
+       the model at typical with each error source off in turn; its record
+       is in the design notes. ``sndr_slow`` holds at every sample.
    * - 9
      - The switching energy of this sequence is 85 C Vref\ :sup:`2`, not 42.
      - minor
      - Stated as 85 C Vref\ :sup:`2`.
-     - ``power`` prints the Vref and Vcm parts.
+     - ``power`` prints the Vref and Vcm parts, and ``lentriadc/energy.py``
+       counts 85.08 C Vref\ :sup:`2` over all codes (a pytest case). The
+       two are compared in the design notes.
    * - 10
      - Seven whole-converter transients and thirty model samples may take
        more than an hour of CI.
@@ -107,7 +116,7 @@ there is none, and the test or run that covers it.
      - moderate
      - The model-moving circuit fault is the sampler's bootstrap capacitor at
        a tenth of its size, in a block that stays schematic.
-     - Fault on ``sndr_slow``, which comes with the model.
+     - Fault ``bootstrap_cap_tenth`` on ``sndr_slow`` at slow, 10 samples.
    * - R2-1
      - An input within 0.001 LSB of zero leaves both comparator outputs near
        mid-supply. A plain OR of the outputs clocks the logic with an
@@ -130,9 +139,10 @@ there is none, and the test or run that covers it.
        ready rises until the next comparison resolves. Its measured arrival
        relative to ready goes into the SDC with the flow.
      - Rows ``decision_setup`` (at least 0.3 ns) and ``decision_hold`` (at
-       least 1.5 ns), with their figures in the README's results table. The
-       SDC part comes with the flow and is listed as
-       ``decision_arrival_sdc``.
+       least 1.5 ns), with their figures in the README's results table.
+       ``flow/sar_logic.sdc`` gives ``decision`` its latest arrival 0.83 ns
+       before the rising ready and its earliest 16.4 ns after it, and
+       ``flow`` times the routed logic against them.
    * - R2-3
      - With top-plate sampling the full scale is a Vref, so a 2 Vpp input
        clips by about 16 LSB at each peak for a = 0.97, limiting SNDR to about
@@ -229,7 +239,8 @@ there is none, and the test or run that covers it.
      - low
      - The patch is regenerated against the current netlist. Each figure is
        given once, in the README's results table or the design notes, with
-       its run. ``make`` shows its progress and ends with status 0 when every
-       row without a value is on the pending list, and 1 on a miss.
+       its run. ``make`` shows its progress every 30 seconds and ends with
+       the status of ``signoff sim`` now that every row of ``levels`` has a
+       value.
      - The fault run of ``signoff run`` applies the patch without fuzz;
        ``make`` on a clean clone.
