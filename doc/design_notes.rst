@@ -720,6 +720,15 @@ The twelve runs add up to about 142 CPU minutes, against about 205 with the
 old decks scaled the same way, so the whole-converter benches alone still
 exceed the 120 CPU minutes of CI.
 
+A looser ``reltol`` of 1e-3, ngspice's default, was tried on the
+three-conversion levels deck at tt (extracted array, commit 077ac36, run
+beside a CI run on the same machine). It took 39,874 Newton iterations and
+9,022 time points against 63,810 and 14,827 at 1e-4 (198 s against 313 s)
+and gave the same codes, but the differential top-plate voltage at the first
+comparison of a conversion, the held input, moved by up to 0.54 mV
+(0.28 LSB), and the comparator clocks by up to 1.4 ns. That spends half of
+the half-LSB margin that the levels sit at, so ``reltol`` stays at 1e-4.
+
 DAC unit array layout
 ---------------------
 

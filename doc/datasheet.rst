@@ -1,0 +1,258 @@
+lentriadc
+=========
+
+10-bit, 1 MS/s, fully differential asynchronous SAR ADC on IHP SG13G2
+
+lentriadc converts one I or Q baseband path of a low-power radio. It samples
+the differential input on the top plates of two capacitive DACs through
+bootstrapped switches, resolves one bit per comparison with a double-tail
+dynamic comparator, and switches each DAC bottom plate between Vref, Vcm and
+the reference ground. An internal delay-line clock with ready detection paces
+the ten comparisons, so the 1 MHz sample clock is the only clock from outside.
+The conversion control is static sg13g2_stdcell logic.
+
+.. code-block:: text
+
+    vinp --[sampler]--+-- top_p ------------+--[comparator]-- outp/outn --> clockgen -- ready, decision --> sar_logic
+                      |  dac_unit_array P    |       ^ compclk                 ^  ^                              |
+                      |  dac_driver x9  <----|-------|-------------------------|--|------ cm[8:0], dir[8:0] -----+
+    vinn --[sampler]--+-- top_n              |       +------------- clockgen --+  +------------------ eoc -------+
+                         dac_unit_array N, dac_driver x9
+    clks -----> samplers, clockgen, sar_logic          vref, vcm, refgnd --> drivers, decoupling
+                                                       code[9:0], eoc <-- sar_logic output register
+    vinp, vinn --[track_select x2]--> each side's C3 driver, as its Vcm level: the input in track, Vcm after
+
+Summary
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - resolution
+     - 10 bits, offset binary
+   * - sample rate
+     - 1 MS/s
+   * - input
+     - 2 Vpp differential, each input 0 to 1.0 V around 0.5 V
+   * - supply
+     - 1.08 to 1.32 V (1.2 V nominal)
+   * - references
+     - Vref 1.0 V and Vcm 0.5 V from outside, decoupled on chip
+   * - temperature
+     - -40 to 85 C
+   * - SNDR at 490 kHz, slow corner with mismatch (model)
+     - SNDR_SLOW
+   * - DNL, every corner with mismatch (model)
+     - DNL_ALL
+   * - power at typical and 1 MS/s
+     - POWER_TOTAL
+   * - process
+     - IHP SG13G2, sg13_lv devices, cap_cmim capacitors, sg13g2_stdcell logic
+
+Interface
+---------
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vinp, vinn
+     - in
+     - differential input, each 0 to 1.0 V around Vcm
+   * - vref
+     - in
+     - 1.0 V reference, decoupled on chip
+   * - vcm
+     - in
+     - 0.5 V common mode, decoupled on chip
+   * - refgnd
+     - in
+     - reference ground: the drivers' low level and the return of the Vref
+       and Vcm decoupling, routed to the board ground apart from vss
+   * - clks
+     - in
+     - sample clock, 1 MHz, high for 250 ns (track)
+   * - reset
+     - in
+     - asynchronous reset of the logic, asserted while clks is high
+   * - code9 .. code0
+     - out
+     - offset-binary code, the 511/512 transition at 0 V differential
+   * - eoc
+     - out
+     - end of conversion
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+.. list-table:: Timing
+   :header-rows: 1
+
+   * - Event
+     - Timing
+   * - track
+     - clks high, the top plates and the C3 bottom plates follow the inputs
+   * - sampling instant
+     - falling clks
+   * - first comparison
+     - about 1 ns after clks falls
+   * - each further comparison
+     - one settle delay after the previous ready (16.4 ns at fast, 20.7 ns
+       at tt, 27.8 ns at slow)
+   * - code register
+     - loads on the tenth rising ready of a conversion
+   * - eoc
+     - rises on the falling edge of the tenth ready, falls when clks rises
+   * - code valid
+     - from the rising eoc until the tenth rising ready of the next
+       conversion
+
+The code should be registered on the rising edge of eoc. At tt the tenth
+ready rises 2.58 ns before eoc and the code outputs have settled 1.86 ns
+before eoc rises (``levels`` at tt, schematic, commit d533010). Ten bits take
+166 ns at fast, 210 ns at tt and 285 ns at slow (``clockgen``), so eoc rises
+at least 463 ns before the next sampling edge at every corner.
+
+Operation
+---------
+
+While clks is high both top plates follow the inputs, every bottom plate sits
+on Vcm except C3's, which follows its own side's input through
+``track_select``. When clks falls the switches open, C3's bottom plate returns
+to Vcm, and about 1 ns later the comparator makes its first decision on the
+sampled signal itself. Each decision then sets the next capacitor pair. The
+side that the decision found higher moves its bottom plate from Vcm to
+ground, the other side from Vcm to Vref.
+
+.. list-table:: Conversion
+   :header-rows: 1
+
+   * - Rising ready k
+     - Stored
+     - Then switched
+     - Differential step
+   * - 1 to 8
+     - code[10-k] = decision k
+     - pair C(8-k), cm[8-k] low, dir[8-k] = decision k
+     - 256 LSB (C7, 128 units) down to 2 LSB (C0, 1 unit)
+   * - 9
+     - code[1] = decision 9
+     - P side CL only, cm[8] low, dir[8] = decision 9
+     - 1 LSB
+   * - 10
+     - code[0] = decision 10, eoc raised on the falling ready
+     - nothing
+     -
+
+The N side CL stays on Vcm for the whole conversion. Each side holds 256
+units, and the top-plate common mode stays at Vcm to within half an LSB, so
+the comparator offset is one constant and shows as offset error only.
+
+Design choices
+--------------
+
+Tri-level switching
+   Every bottom plate starts each conversion on Vcm and moves once, to Vref or
+   to ground. A move of half the reference from Vcm gives the step that a
+   conventional array needs twice the capacitance for, so each side holds 256
+   units, a quarter of a conventional binary array. The switching draws
+   85.08 C Vref\ :sup:`2` per conversion on average over all codes (charge
+   count, ``lentriadc/energy.py``), and both sides move in opposite directions,
+   so the top-plate common mode stays at Vcm and the comparator sees one
+   input level.
+
+cap_cmim units
+   The DAC units are the kit's MIM capacitors, 2.2 x 2.2 um (7.6 fF drawn,
+   7.98 fF extracted), 16 x 16 in common-centroid order with a ring of
+   dummies. MIM capacitors are linear and lie above the active area, and the
+   unit is large enough that mismatch keeps the DNL within the limit at every
+   sample of the model.
+
+Static sg13g2_stdcell logic
+   The conversion control holds 30 registers of the kit's standard cells,
+   clocked by ready and cleared by clks. Static cells keep their state
+   however long a comparison takes, so a slow or metastable decision only
+   stretches a bit. The routed logic meets setup and hold at the kit's slow
+   and fast Liberty corners with a 5% derate.
+
+Bit timing sized for settling at slow
+   The settle delay from ready to the next comparison is an RC stage,
+   sized at ss, 1.08 V, -40 C, where the Vcm gates have the least overdrive.
+   At slow the MSB transition on the extracted arrays with their drivers is
+   within 0.5 LSB after 4.5 ns and MSB_SETTLING at the next comparison,
+   27.7 ns after ready (``settle``, figure below). With the settle timer's
+   resistor at half length the MSB still settles to 0.014 LSB at slow (one
+   run on the schematic, recorded in the design notes).
+
+C3 tracking for the 2 Vpp input
+   The C3 bottom plates follow the input during track and return to Vcm
+   once the sampling switches have opened. That scales the held signal by
+   the same top-plate gain that the parasitic applies to the DAC steps, so
+   the full scale stays above 1.0 V differential peak (2 Vpp) with a
+   top-plate parasitic of up to 3% of the array.
+
+Resolved-decision ready detection
+   ready rises only once one comparator output has passed well beyond the
+   latch's metastable level and the other has not, and an SR latch holds
+   the decision from before ready rises until the next comparison resolves.
+   An input within 0.001 LSB of zero gives no ready on an unresolved output
+   and no decision error at any corner (``clockgen_meta``).
+
+Reference ground
+   The drivers' low level and the Vref and Vcm decoupling return through
+   their own pin, refgnd, so the modem's current on the shared vss does not
+   move the DAC. A 30 mVpp, 8 MHz bounce of vss leaves the code near 960
+   unchanged at every corner, where it spread over 13 codes before.
+
+Results
+-------
+
+RESULTS_INTRO
+
+RESULTS_TABLE
+
+Power
+-----
+
+POWER_TABLE
+
+The Walden figure of merit P / (2\ :sup:`ENOB` f\ :sub:`s`) is FOM_TEXT.
+
+Figures
+-------
+
+.. figure:: figures/spectrum_slow.png
+
+   Spectrum of a 489.99 kHz sine at -0.5 dBFS, 4096 samples, model at slow,
+   mismatch sample 1 (``make figures`` on commit FIGURE_COMMIT, extracted
+   array).
+
+.. figure:: figures/linearity_slow.png
+
+   DNL and INL from a ramp of 12 hits a code, model at slow, mismatch
+   sample 1 (the same run).
+
+.. figure:: figures/settling_slow.png
+
+   MSB transition of the extracted arrays with their drivers at slow, from
+   the C7 control edge to the next comparison (dashed), ``settle`` in the
+   same run.
+
+.. figure:: figures/conversion_tt.png
+
+   One conversion on transistors at tt: top plates, comparator clock, ready
+   and one C7 bottom plate (``make figure`` at commit e2ae89d from ``levels``
+   at tt, schematic, the conversion of the level for code 440).
+
+.. figure:: figures/dac_unit_array.png
+
+   One side's DAC unit array as drawn (``layout/dac_unit_array.py``).
+
+Limitations
+-----------
+
+LIMITATIONS
