@@ -1,13 +1,11 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy
 import pytest
 
+from commands import figures, run_module
 from lentriadc import histogram, records
 
-ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 CODES = records.CODES
 
@@ -42,17 +40,7 @@ def reference(transitions):
 
 
 def run_main(*arguments):
-    return subprocess.run([sys.executable, "-m", "lentriadc.histogram", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
+    return run_module("lentriadc.histogram", *arguments)
 
 
 # ideal converter

@@ -1,14 +1,12 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy
 import pytest
 
+from commands import figures, run_module
 from lentriadc import records, spectrum
 
-ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SAMPLES, CYCLES = 4096, 2007
 LONG_SAMPLES, LONG_CYCLES = 65536, 32111
@@ -32,17 +30,7 @@ def expected_sndr(amplitude, noise_power):
 
 
 def run_main(*arguments):
-    return subprocess.run([sys.executable, "-m", "lentriadc.spectrum", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
+    return run_module("lentriadc.spectrum", *arguments)
 
 
 # known answers
