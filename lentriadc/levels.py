@@ -120,8 +120,7 @@ def main():
     parameters = model.block_parameters(setting, root, folder)
     image = model.build(root, folder)
     predicted = model.levels(image, parameters, folder, levels)
-    if len(predicted) != len(found):
-        raise SimulationError(f"the model gave {len(predicted)} codes for {len(found)} levels")
+    model_error = model.worst_difference(predicted, [item.code for item in found])
 
     figure("fit_error_lsb", fit.fit_error_lsb)
     figure("gain_error_pct", fit.gain_error_pct)
@@ -134,7 +133,7 @@ def main():
     figure("full_scale_v", full_scale * vref)
     # as a share of the array, which holds whatever the corner and the extraction make of a unit
     figure("cp_pct", 100 * linearity.top_plate_share(gain))
-    figure("model_error_lsb", max(abs(code - item.code) for code, item in zip(predicted, found)))
+    figure("model_error_lsb", model_error)
     for number, item in enumerate(found):
         figure(f"code_{number}", item.code)
     for number, code in enumerate(predicted):

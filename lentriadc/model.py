@@ -293,6 +293,13 @@ def levels(image, parameters, folder, inputs, name="levels"):
     return convert(image, parameters, folder, name, "levels", levels=f"{name}.inputs", updates=1)
 
 
+def worst_difference(predicted, measured):
+    """Largest code difference between two lists of codes of the same inputs."""
+    if len(predicted) != len(measured) or not predicted:
+        raise SimulationError(f"{len(predicted)} codes against {len(measured)}")
+    return max(abs(one - other) for one, other in zip(predicted, measured))
+
+
 def main():
     setting = environment()
     root = Path.cwd()
