@@ -321,7 +321,7 @@ def main():
     figure("offset_mv", parameters.offset * 1e3)
     # ngspice's devices are silent in a transient
     print("comparator noise: input-referred estimate from .noise (benches/comparator_noise.sp)")
-    figure("comparator_noise_lsb", parameters.noise / (parameters.full_scale / 512))
+    figure("comparator_noise_lsb", parameters.noise / parameters.lsb)
     figure("ron_max_ohm", max(parameters.ron))
     figure("top_plate_gain", parameters.top_plate_gain)
     figure("held_gain", parameters.held_gain)
