@@ -32,55 +32,73 @@ extraction; every other block is a schematic.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/lentriadc.toml`
-made by `.ci/run` on a clean clone of commit a5c62c8. The blocks are
-schematics (transistors, with junction areas and estimated wire loads). In the
-benches marked "extracted array" the DAC unit arrays are Magic's extraction of
-the drawn layout, capacitance only; the other benches hold no array. A blank
-cell is a corner that the row does not run.
+made by `.ci/run` on a clean clone of commit f0fdc07. The Source column says
+where each figure comes from. "Extracted array" is a transistor-level run in
+which the DAC unit arrays are Magic's extraction of the drawn layout,
+capacitance only, and every other block is a schematic (transistors, with
+junction areas and estimated wire loads). "Schematic" is a block bench that
+holds no array. "Model" is the real-number model with its parameters from
+block runs at the same corner and mismatch sample, on the extracted array.
+"Routed logic" is the conversion control after the stock OpenROAD flow. A
+model figure is the worst of its ten mismatch samples. A blank cell is a
+corner that the row does not run.
 
-| Figure | tt | slow | fast | Limit | Bench | Array |
+| Figure | tt | slow | fast | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| worst distance from the best-fit line, 8 levels (LSB) | 0.0000002 | 0.0000002 | 0.0000001 | 1.5 at tt, 3 at every corner | levels | extracted |
-| first conversion after reset, level for code 1016 | 1016 | 1016 | 1016 | | levels | extracted |
-| differential full scale (V) | 1.007 | 1.009 | 1.005 | at least 1.0 (2 Vpp) | levels | extracted |
-| gain error before trim (%) | +0.74 | +0.91 | +0.51 | reported | levels | extracted |
-| offset error before trim (LSB) | 0.000 | 0.000 | 0.000 | reported | levels | extracted |
-| top-plate gain a = Carray/(Carray + Cp) | 0.977 | 0.979 | 0.974 | reported, 0.97 budgeted | levels | extracted |
-| top-plate parasitic Cp against the array, 1/a - 1 (%) | 2.37 | 2.19 | 2.62 | reported, 3 budgeted | levels | extracted |
-| held-signal gain, with C3 tracking | 0.970 | 0.970 | 0.970 | | levels | extracted |
-| time from eoc to the next sampling edge (ns) | 539 | 463 | 583 | at least 50 | levels | extracted |
-| comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels | extracted |
-| MSB settling error at the next comparison (LSB) | | 0.0062 | | 0.5 at slow | settle | extracted |
-| mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple | extracted |
-| code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 0 | 0 | 2 | bounce | extracted |
-| DNL from the measured bit weights, worst of 30 mismatch samples (LSB) | 0.41 | | | 0.9 | dac_ratio | extracted |
-| analog power at 1 MS/s, four conversions (uW) | 12.06 | | | | power | extracted |
-| power drawn from Vref and Vcm (uW) | 1.82 | | | | power | extracted |
-| sampler on-resistance, 0 to 1.0 V (ohm) | | 168 | | 200 at slow | sampler | none |
-| sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler | none |
-| sampler differential hold pedestal spread (LSB) | 0.091 | 0.255 | 0.077 | 1 | sampler | none |
-| worst sampler terminal-pair voltage (V) | 1.52 | 1.57 | 1.49 | 1.6 | sampler_stress | none |
-| comparator decision at 0.5 LSB (ns) | 0.67 | 0.90 | 0.56 | 3 | comparator | none |
-| comparator offset sigma, 30 samples (mV) | 4.13 | | | 1.953 (stretch) | comparator | none |
-| comparator noise, estimate from .noise (LSB rms) | 0.097 | 0.081 | 0.111 | 0.15 | comparator_noise | none |
-| settle delay, ready to next comparison (ns) | 20.7 | 27.8 | 16.4 | 20 to 30 at slow | clockgen | none |
-| ten bits after clks falls (ns) | 210 | 285 | 166 | 400 | clockgen | none |
-| decision valid ahead of ready (ns) | 1.07 | 1.55 | 0.83 | 0.3 | clockgen | none |
-| decision held after ready (ns) | 20.7 | 27.8 | 16.4 | 1.5 | clockgen_meta | none |
-| clock generator energy per bit (pJ) | 0.52 | 0.41 | 0.77 | 1 | clockgen | none |
-| ready on an unresolved decision, inputs of 0 and 0.001 LSB | 0 | 0 | 0 | 0 | clockgen_meta | none |
-| C3 path resistance in track, worst over 0 to 1.0 V (kohm) | 2.7 | 39.5 | 1.1 | 70 | track_select | none |
-| C3 input gate opens after the sampling switch (ns) | 0.45 | 0.55 | 0.40 | at least 0 | track_select | none |
-| C3 vcm gate on after the input gate opens (ns) | 0.13 | 0.19 | 0.08 | at least 0 | track_select | none |
-| C3 input gate on after the vcm gate opens (ns) | 0.08 | 0.06 | 0.10 | at least 0 | track_select | none |
-| C3 back within 1 mV of Vcm after clks falls (ns) | 1.15 | 4.83 | 0.81 | 20 | track_select | none |
+| worst distance from the best-fit line, 8 levels (LSB) | 0.0000002 | 0.0000002 | 0.0000000 | 1.5 at tt, 3 at every corner | levels | extracted array |
+| first conversion after reset, level for code 1016 | 1016 | 1016 | 1016 | | levels | extracted array |
+| model against transistors on the 8 levels (LSB) | 0 | 0 | 0 | 1 | levels | model and extracted array |
+| differential full scale (V) | 1.007 | 1.009 | 1.005 | at least 1.0 (2 Vpp) | levels | extracted array |
+| gain error before trim (%) | +0.74 | +0.91 | +0.51 | reported | levels | extracted array |
+| offset error before trim (LSB) | 0.000 | 0.000 | 0.000 | reported | levels | extracted array |
+| top-plate gain a = Carray/(Carray + Cp) | 0.977 | 0.979 | 0.974 | reported, 0.97 budgeted | levels | extracted array |
+| top-plate parasitic Cp against the array, 1/a - 1 (%) | 2.37 | 2.19 | 2.62 | reported, 3 budgeted | levels | extracted array |
+| held-signal gain, with C3 tracking | 0.970 | 0.970 | 0.970 | | levels | extracted array |
+| time from eoc to the next sampling edge (ns) | 539 | 463 | 583 | at least 50 | levels | extracted array |
+| comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels | extracted array |
+| SNDR, 490 kHz at -0.5 dBFS (dB) | 59.08 | 59.17 | 58.71 | 56 at slow, 59 at tt (stretch) | model | model |
+| SFDR (dB) | 67.4 | 67.5 | 66.6 | | model | model |
+| ENOB | 9.52 | 9.54 | 9.46 | | model | model |
+| worst DNL (LSB) | 0.58 | 0.67 | 0.58 | 0.9 | model | model |
+| worst INL, end-point (LSB) | 0.78 | 0.61 | 0.68 | | model | model |
+| missing codes | 0 | 0 | 0 | 0 | model | model |
+| MSB settling error at the next comparison (LSB) | | 0.0062 | | 0.5 at slow | settle | extracted array |
+| mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple | extracted array |
+| code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 0 | 0 | 2 | bounce | extracted array |
+| DNL from the measured bit weights, worst of 30 mismatch samples (LSB) | 0.41 | | | 0.9 | dac_ratio | extracted array |
+| power at 1 MS/s, total (uW) | 41.74 | | | 60 | power | see below |
+| sampler on-resistance, 0 to 1.0 V (ohm) | | 168 | | 200 at slow | sampler | schematic |
+| sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler | schematic |
+| sampler differential hold pedestal spread (LSB) | 0.091 | 0.255 | 0.077 | 1 | sampler | schematic |
+| worst sampler terminal-pair voltage (V) | 1.52 | 1.57 | 1.49 | 1.6 | sampler_stress | schematic |
+| comparator decision at 0.5 LSB (ns) | 0.67 | 0.90 | 0.56 | 3 | comparator | schematic |
+| comparator offset sigma, 30 samples (mV) | 4.13 | | | 1.953 (stretch) | comparator | schematic |
+| comparator noise, estimate from .noise (LSB rms) | 0.097 | 0.081 | 0.111 | 0.15 | comparator_noise | schematic |
+| settle delay, ready to next comparison (ns) | 20.7 | 27.8 | 16.4 | 20 to 30 at slow | clockgen | schematic |
+| ten bits after clks falls (ns) | 210 | 285 | 166 | 400 | clockgen | schematic |
+| decision valid ahead of ready (ns) | 1.07 | 1.55 | 0.83 | 0.3 | clockgen | schematic |
+| decision held after ready (ns) | 20.7 | 27.8 | 16.4 | 1.5 | clockgen_meta | schematic |
+| clock generator energy per bit (pJ) | 0.52 | 0.41 | 0.77 | 1 | clockgen | schematic |
+| ready on an unresolved decision, inputs of 0 and 0.001 LSB | 0 | 0 | 0 | 0 | clockgen_meta | schematic |
+| C3 path resistance in track, worst over 0 to 1.0 V (kohm) | 2.7 | 39.5 | 1.1 | 70 | track_select | schematic |
+| C3 input gate opens after the sampling switch (ns) | 0.45 | 0.55 | 0.40 | at least 0 | track_select | schematic |
+| C3 vcm gate on after the input gate opens (ns) | 0.13 | 0.19 | 0.08 | at least 0 | track_select | schematic |
+| C3 input gate on after the vcm gate opens (ns) | 0.08 | 0.06 | 0.10 | at least 0 | track_select | schematic |
+| C3 back within 1 mV of Vcm after clks falls (ns) | 1.15 | 4.83 | 0.81 | 20 | track_select | schematic |
+| logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic | RTL |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | 0.128 | | | at least 0 | flow | routed logic |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | 0.133 | | | at least 0 | flow | routed logic |
+| routing violations | 0 | | | 0 | flow | routed logic |
+| cells, cell area (um2) | 128, 2511 | | | | flow | routed logic |
 
 The eight levels sit at the mid-codes 8 to 1016 of the full scale that the
-same run measures, so a converter without errors gives a distance of zero;
-every code came out at its target at every corner, the first conversion
-after reset included. The comparator has no mismatch in these runs, so the
-offset error is zero. With the C7 drivers at the C0 width (the planted
-fault) the MSB settling error at slow is 52.7 LSB in the same run.
+same run measures, so a converter without errors gives a distance of zero.
+Every code came out at its target at every corner, the first conversion
+after reset included, and the model gave the same eight codes. The
+comparator has no mismatch in these runs, so the offset error is zero. With
+the C7 drivers at the C0 width (the planted fault) the MSB settling error at
+slow is FAULT_C7 LSB in the same run, and with the sampler's boost capacitor
+at a tenth of its size the model's SNDR at slow falls to FAULT_BOOST dB.
 
 Cp is everything on one top plate besides the 256 units: the extracted
 array's own 26.0 fF (1.27% of the array at tt, from
@@ -88,15 +106,31 @@ array's own 26.0 fF (1.27% of the array at tt, from
 sampler, `track_select` and the comparator input. The converter's own
 top-plate gain puts all of it at 2.37% of the array at tt and 2.62% at fast,
 inside the 3% budget, and the full scale stays above 1.0 V at every corner,
-which row `input_range` holds. `levels` now prints this share as `cp_pct`;
-the run above printed it in fF against a nominal 7.61 fF unit (46.1, 42.6 and
-51.0 fF), which undercounts the extracted unit of 7.98 fF.
+which row `input_range` holds.
 
-The power total of the specification (at most 60 uW) adds the routed
-logic's estimate, which comes with the flow, so that row is still open.
+| Power at tt and 1 MS/s | uW | Source |
+|---|---|---|
+| analog blocks from vdd, four conversions | 12.06 | power, extracted array |
+| Vref | 1.81 | power, extracted array |
+| Vcm | 0.01 | power, extracted array |
+| routed logic, OpenROAD at typical with the activity of a VCD at 1 MS/s | 27.86 | power, routed logic |
+| total | 41.74 | against 60 |
 
-The full list of figures that are not met yet, or not built yet, is
-`signoff/pending`.
+The model takes its parameters from block decks that it runs at its own
+corner and mismatch sample: the top-plate step of every DAC element on both
+extracted arrays with their drivers, sampler and comparator attached (bit
+weights, top-plate gain and the settling residue), the comparator's offset
+and its input-referred noise estimated from `.noise` (ngspice's devices are
+silent in a transient, so the model draws that noise from a seeded
+generator), the sampler's on-resistance and pedestal at five inputs, and the
+array's capacitance (kT/C and the track time constant). It converts a
+489.99 kHz coherent sine of 4096 samples at -0.5 dBFS and a ramp of 12 hits
+a code. The datasheet (`doc/datasheet.rst`) has its spectrum, DNL and INL.
+
+The comparator offset sigma of 4.13 mV misses the stretch row of 1 LSB; it
+shows as offset error only, and the offset calibration of later work is the
+route to it. The CPU time of `.ci/run` is over its 120 minutes (see
+`signoff/pending`), which lists every figure that is not met.
 
 ## Layout
 
