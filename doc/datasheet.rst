@@ -43,11 +43,11 @@ Summary
    * - temperature
      - -40 to 85 C
    * - SNDR at 490 kHz, slow corner with mismatch (model)
-     - SNDR_SLOW
+     - 59.17 dB worst of ten samples (60.31 dB median)
    * - DNL, every corner with mismatch (model)
-     - DNL_ALL
+     - 0.67 LSB worst, no missing codes
    * - power at typical and 1 MS/s
-     - POWER_TOTAL
+     - 41.7 uW
    * - process
      - IHP SG13G2, sg13_lv devices, cap_cmim capacitors, sg13g2_stdcell logic
 
@@ -183,7 +183,7 @@ Bit timing sized for settling at slow
    The settle delay from ready to the next comparison is an RC stage,
    sized at ss, 1.08 V, -40 C, where the Vcm gates have the least overdrive.
    At slow the MSB transition on the extracted arrays with their drivers is
-   within 0.5 LSB after 4.5 ns and MSB_SETTLING at the next comparison,
+   within 0.5 LSB after 4.5 ns and 0.0062 LSB at the next comparison,
    27.7 ns after ready (``settle``, figure below). With the settle timer's
    resistor at half length the MSB still settles to 0.014 LSB at slow (one
    run on the schematic, recorded in the design notes).
@@ -211,16 +211,189 @@ Reference ground
 Results
 -------
 
-RESULTS_INTRO
+Every figure below comes from one whole ``signoff run`` of
+``signoff/lentriadc.toml``, made by ``.ci/run`` on a clean clone of commit
+f0fdc07, in which every binding row of the specification was met and the
+comparator offset goal was missed. "Extracted array"
+is a transistor-level run of the whole converter in which the DAC unit
+arrays are Magic's extraction of the drawn layout, capacitance only, and the
+other blocks are schematics with junction areas and estimated wire loads.
+"Model" is the real-number model with its parameters from block runs at the
+same corner and mismatch sample. A model figure is the worst of ten mismatch
+samples. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source
+   * - SNDR, 489.99 kHz at -0.5 dBFS (dB)
+     - 59.08
+     - 59.17
+     - 58.71
+     - 56 at slow (59 at tt, goal)
+     - model
+   * - SFDR (dB)
+     - 67.4
+     - 67.5
+     - 66.6
+     -
+     - model
+   * - ENOB
+     - 9.52
+     - 9.54
+     - 9.46
+     -
+     - model
+   * - worst DNL (LSB)
+     - 0.58
+     - 0.67
+     - 0.58
+     - 0.9
+     - model
+   * - worst INL, end-point (LSB)
+     - 0.78
+     - 0.61
+     - 0.68
+     -
+     - model
+   * - missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - 8 DC levels, worst distance from the best-fit line (LSB)
+     - 0.0000002
+     - 0.0000002
+     - 0.0000000
+     - 1.5 at tt, 3
+     - extracted array
+   * - model against transistors on the 8 levels (LSB)
+     - 0
+     - 0
+     - 0
+     - 1
+     - model, extracted array
+   * - differential full scale (V)
+     - 1.007
+     - 1.009
+     - 1.005
+     - at least 1.0
+     - extracted array
+   * - gain error before trim (%)
+     - +0.74
+     - +0.91
+     - +0.51
+     -
+     - extracted array
+   * - offset error before trim, without mismatch (LSB)
+     - 0.000
+     - 0.000
+     - 0.000
+     -
+     - extracted array
+   * - time from eoc to the next sampling edge (ns)
+     - 539
+     - 463
+     - 583
+     - at least 50
+     - extracted array
+   * - MSB settling error at the next comparison (LSB)
+     -
+     - 0.0062
+     -
+     - 0.5
+     - extracted array
+   * - code spread, 30 mVpp 8 MHz supply ripple (LSB)
+     - 0
+     - 0
+     - 0
+     - 2
+     - extracted array
+   * - code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB)
+     - 0
+     - 0
+     - 0
+     - 2
+     - extracted array
+   * - comparator offset sigma, 30 samples (mV)
+     - 4.13
+     -
+     -
+     - 1.953 (goal)
+     - schematic
+   * - comparator noise, estimate from .noise (LSB rms)
+     - 0.097
+     - 0.081
+     - 0.111
+     - 0.15
+     - schematic
+   * - sampler on-resistance, 0 to 1.0 V (ohm)
+     - 113
+     - 168
+     - 98
+     - 200 at slow
+     - schematic
+   * - routed logic, worst setup and hold slack over the slow and fast
+       Liberty with a 5% derate (ns)
+     - 0.128, 0.133
+     -
+     -
+     - at least 0
+     - routed logic
+   * - routed logic, routing violations
+     - 0
+     -
+     -
+     - 0
+     - routed logic
+
+The full table of every row, block figures included, is in the README. The
+comparator has no mismatch in the levels runs, so their offset error is
+zero. With mismatch the comparator offset moves the whole transfer by up to
+about 6 LSB (11.6 mV in the worst of the 30 model samples), which is offset
+error only.
 
 Power
 -----
 
-POWER_TABLE
+.. list-table:: Power at tt and 1 MS/s, from the same run
+   :header-rows: 1
 
-The Walden figure of merit P / (2\ :sup:`ENOB` f\ :sub:`s`) is FOM_TEXT.
+   * - Part
+     - uW
+     - Source
+   * - analog blocks from vdd (samplers, drivers, comparator, clock
+       generator, interface buffers), four conversions
+     - 12.06
+     - ``power``, extracted array
+   * - Vref
+     - 1.81
+     - ``power``, extracted array
+   * - Vcm
+     - 0.01
+     - ``power``, extracted array
+   * - routed logic
+     - 27.86
+     - ``power``, OpenROAD's report at typical with the activity of a VCD of
+       40 conversions at 1 MS/s
+   * - total
+     - 41.74
+     - limit 60
+
+The logic estimate is OpenROAD's figure as reported. It holds about 10 uW of
+the Liberty's default internal-power groups, which the timer adds beside the
+conditional groups of the same pins, and without them it is 17.9 uW (design
+notes, routed logic power).
+
+The Walden figure of merit P / (2\ :sup:`ENOB` f\ :sub:`s`) is 56.8 fJ per conversion step at tt, with the total power and the lowest
+ENOB of the ten typical samples (9.52).
 
 Figures
 -------
@@ -228,7 +401,7 @@ Figures
 .. figure:: figures/spectrum_slow.png
 
    Spectrum of a 489.99 kHz sine at -0.5 dBFS, 4096 samples, model at slow,
-   mismatch sample 1 (``make figures`` on commit FIGURE_COMMIT, extracted
+   mismatch sample 1 (``make figures`` on commit bfcb348, extracted
    array).
 
 .. figure:: figures/linearity_slow.png
@@ -255,4 +428,14 @@ Figures
 Limitations
 -----------
 
-LIMITATIONS
+The comparator offset sigma of 4.13 mV is above the 1 LSB goal, so the
+converter has an offset of a few LSB before trim. The offset is a constant
+for a given part, because the top-plate common mode stays at Vcm, and the
+foreground offset calibration of a later version is the route to the goal.
+
+The SNDR, DNL and INL figures come from the real-number model. Its
+parameters are measured on transistors at each corner and mismatch sample,
+and it agrees with the transistors on the eight DC levels at every corner,
+but a long record such as a spectrum is not simulated on transistors.
+
+The kit's density and antenna rules have not been run on the drawn array.

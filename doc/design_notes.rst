@@ -528,6 +528,18 @@ and those tried and not kept, are under the next heading. A further cut
 needs fewer time points inside each conversion, where most of them fall,
 with the codes unchanged.
 
+With the model, its planted fault and the flow, ``.ci/run`` on a clean clone
+of commit f0fdc07 took 50 min 10 s of wall time on 8 cores and printed
+282.2 CPU minutes: the spec check 2374 s and the three planted faults 484 s.
+The model runs 30 times in the spec check, 10 times under the boost
+capacitor fault and once inside each of the three ``levels`` runs, at about
+95 CPU seconds each on an idle machine (about 70 CPU minutes in all, more
+under a full load), and the flow runs twice (``flow`` and ``power``), about
+70 CPU seconds each. The model's cost is fixed by its rows: ten samples at
+each of three corners and ten under the fault, each simulating the DAC
+deck (about 40 s), the sampler (12 s), the comparator's offset (9 s) and
+noise (3 s) before the model itself (16 s in Icarus).
+
 Simulation
 ----------
 
@@ -1120,6 +1132,26 @@ With the boost capacitor at a tenth the switch gate stops well short of a
 full boost, and the sampler bench at slow reads 354 ohm at 0 V and
 about 35.7 kohm from 0.75 V up (the probe saturates there), so the top
 plate no longer settles in track and the SNDR falls by 30 dB.
+
+Switching energy against the power bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``lentriadc/energy.py`` counts the charge that Vref and Vcm deliver to the
+bottom plates of both sides in each switching event, with the top plates
+floating on 256 units and no parasitic. Over all 1024 codes it gives
+85.08 C Vref\ :sup:`2` a conversion, as design review finding 9 says, all of it
+from Vref (Vcm delivers and takes back equal charge on average). The four
+codes of ``power`` (64, 448, 576 and 960) average 81.42 C Vref\ :sup:`2`, which
+with the extracted unit of 7.98 fF is 0.65 uW at 1 MS/s. ``power`` at tt in
+the clean-clone run of f0fdc07 drew 1.81 uW from Vref and 0.01 uW from Vcm.
+The same deck on the schematic drew 1.03 uW from both (see the simulation
+time notes). About 0.4 uW of the schematic's figure is therefore drawn by
+what the count omits: the crossover current of the drivers' inverters, which
+are supplied from Vref, the estimated wire loads of the bottom plates and
+the top-plate parasitic. These runs do not split it. The 0.79 uW that the
+extraction adds goes with its 1.30 pF of bottom-plate wiring per side, which
+every plate moving to Vref charges as well. The sum is well inside the 1 uW budgeted for the DAC
+plus the 4 uW of the drivers.
 
 Noise budget
 ~~~~~~~~~~~~

@@ -97,8 +97,9 @@ Every code came out at its target at every corner, the first conversion
 after reset included, and the model gave the same eight codes. The
 comparator has no mismatch in these runs, so the offset error is zero. With
 the C7 drivers at the C0 width (the planted fault) the MSB settling error at
-slow is FAULT_C7 LSB in the same run, and with the sampler's boost capacitor
-at a tenth of its size the model's SNDR at slow falls to FAULT_BOOST dB.
+slow is 52.7 LSB in the same run, and with the sampler's boost capacitor
+at a tenth of its size the model's SNDR at slow falls to 29.3 to 30.7 dB
+over its ten samples.
 
 Cp is everything on one top plate besides the 256 units: the extracted
 array's own 26.0 fF (1.27% of the array at tt, from
