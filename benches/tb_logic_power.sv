@@ -5,7 +5,7 @@ module tb_logic_power;
     logic       clks = 1'b0;
     logic       reset = 1'b0;
     logic       ready = 1'b0;
-    logic       decision = 1'b0;
+    logic       decision;
     logic [8:0] cm;
     logic [8:0] dir;
     logic [9:0] code;
@@ -18,15 +18,10 @@ module tb_logic_power;
     integer failures = 0;
     string  vcd_file;
 
-    function automatic real residue(input real input_lsb);
-        real value;
-        value = input_lsb;
-        for (int i = 0; i < 8; i++) begin
-            if (!cm[i]) value = value - (dir[i] ? 1.0 : -1.0) * (2.0 ** (i + 1));
-        end
-        if (!cm[8]) value = value - (dir[8] ? 1.0 : -1.0);
-        return value;
-    endfunction
+    real held_lsb = 0.0;
+    logic compclk = 1'b0;
+
+    ideal_loop loop (.input_lsb(held_lsb), .cm(cm), .dir(dir), .compclk(compclk), .decision(decision));
 
     // one conversion every 1 us, ten ready edges 25 ns apart
     task automatic convert(input real input_lsb);
@@ -34,11 +29,13 @@ module tb_logic_power;
         edges = 0;
         clks = 1'b1;
         #250;
+        held_lsb = input_lsb;
         clks = 1'b0;
         #1;
         while (!eoc && edges < 12) begin
-            decision = residue(input_lsb) > 0.0;
+            compclk = 1'b1;
             #3;
+            compclk = 1'b0;
             ready = 1'b1;
             edges = edges + 1;
             #2;

@@ -20,33 +20,10 @@ module tb_sar_logic;
 
     always @(posedge eoc) code_at_eoc = code;
 
-    // the model's DAC and comparator, in LSB, with binary steps and no offset or noise
-    real held_p = 0.0, held_n = 0.0, top_p, top_n;
-    real centre = 0.5;
+    real held_lsb = 0.0;
     logic compclk = 1'b0;
 
-    dac_model dac (
-        .held_p(held_p), .held_n(held_n), .input_p(centre), .input_n(centre),
-        .cm(cm), .dir(dir), .top_p(top_p), .top_n(top_n)
-    );
-
-    comparator_model comparator (.inp(top_p), .inn(top_n), .clk(compclk), .decision(decision));
-
-    // C(k) moves each top plate by 2^k / 2 LSB, CL the P side alone by 1 LSB. The sampled
-    // input sits at vcm, so C3's return adds nothing
-    initial begin
-        dac.vref = 1.0;
-        dac.vcm = centre;
-        dac.settling_error = 1'b0;
-        for (int element = 0; element < 9; element++) begin
-            dac.p_up[element] = element == 8 ? 1.0 : 2.0 ** element;
-            dac.n_up[element] = element == 8 ? 0.0 : -(2.0 ** element);
-            dac.p_down[element] = -dac.p_up[element];
-            dac.n_down[element] = -dac.n_up[element];
-            dac.residue_p[element] = 0.0;
-            dac.residue_n[element] = 0.0;
-        end
-    end
+    ideal_loop loop (.input_lsb(held_lsb), .cm(cm), .dir(dir), .compclk(compclk), .decision(decision));
 
     // independent binary search over the ideal transfer
     function automatic integer expected_code(input real input_lsb);
@@ -80,8 +57,7 @@ module tb_sar_logic;
             failures = failures + 1;
             $display("track state wrong before %f: cm %b, eoc %b", input_lsb, cm, eoc);
         end
-        held_p = input_lsb / 2;
-        held_n = -input_lsb / 2;
+        held_lsb = input_lsb;
         clks = 1'b0;
         #1;
         while (!eoc && edges < 12) begin

@@ -21,6 +21,7 @@ sh "$root/flow/flow.sh" "$work" > "$work/flow_figures.log" || fail "the flow fai
 # The kit's models hold specify paths that Icarus cannot read, so -gno-specify skips them. Only the
 # function is needed.
 iverilog -g2012 -gno-specify -o "$work/tb_logic_power.vvp" "$root/benches/tb_logic_power.sv" \
+    "$root/benches/ideal_loop.sv" "$root/model/dac_model.sv" "$root/model/comparator_model.sv" \
     "$results/6_final.v" "$kit/verilog/sg13g2_stdcell.v" "$kit/verilog/sg13g2_udp.v" \
     > "$work/iverilog.log" 2>&1 || fail "iverilog failed, see $work/iverilog.log"
 rm -f "$work/logic_power.vcd"
