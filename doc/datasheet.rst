@@ -157,9 +157,10 @@ Design choices
 
 Tri-level switching
    Every bottom plate starts each conversion on Vcm and moves once, to Vref or
-   to ground. A move of half the reference from Vcm gives the step that a
-   conventional array needs twice the capacitance for, so each side holds 256
-   units, a quarter of a conventional binary array. The switching draws
+   to ground. Sampling on the top plates lets the first decision be made
+   without switching, and each pair's move of half the reference from Vcm
+   halves the capacitance again, so each side holds 256 units, a quarter of
+   a conventional binary array. The switching draws
    85.08 C Vref\ :sup:`2` per conversion on average over all codes (charge
    count, ``lentriadc/energy.py``), and both sides move in opposite directions,
    so the top-plate common mode stays at Vcm and the comparator sees one

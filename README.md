@@ -26,8 +26,13 @@ outside is the 1 MHz sample clock. Each side holds 256 `cap_cmim` units of
 The converter is SPICE on the kit's sg13_lv devices, sized from the gm/ID and
 delay tables in `sizing/`. The conversion control is SystemVerilog
 (`rtl/sar_logic.sv`) and runs inside the ngspice decks through d_cosim with
-Verilator. One side's DAC unit array is drawn, and every bench simulates its
-extraction; every other block is a schematic.
+Verilator. One side's DAC unit array is drawn, and every bench that holds
+the array simulates its extraction; every other block is a schematic. A
+real-number SystemVerilog model (`model/`), whose parameters come from block
+runs at each corner and mismatch sample, gives the SNDR and the linearity of
+long records, and the conversion control goes through the kit's stock
+OpenROAD flow to sg13g2_stdcell (`flow/`). The datasheet is
+`doc/datasheet.rst`.
 
 ## Results
 
