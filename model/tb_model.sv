@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-// Converts a coherent sine, a slow ramp or a list of DC levels at 1 MS/s and writes one
-// code per line, then "end N". The parameters come from the block runs, one
-// "name index value" line each.
+// the record holds one code a line, then "end N", as lentriadc/records.py reads it
 module tb_model;
 
     localparam real PERIOD = 1000.0;
@@ -27,7 +25,7 @@ module tb_model;
         converted = 1'b1;
     end
 
-    // parameters
+    // parameters of the block runs, one "name index value" line each
     task automatic load(input string path);
         integer file, index;
         real value;
