@@ -295,7 +295,7 @@ def levels(image, parameters, folder, inputs, name="levels"):
 
 def worst_difference(predicted, measured):
     """Largest code difference between two lists of codes of the same inputs."""
-    if len(predicted) != len(measured) or not predicted:
+    if len(predicted) != len(measured) or len(predicted) == 0:
         raise SimulationError(f"{len(predicted)} codes against {len(measured)}")
     return max(abs(one - other) for one, other in zip(predicted, measured))
 

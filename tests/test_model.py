@@ -1,3 +1,4 @@
+import numpy
 import pytest
 
 from lentriadc import dac_ratio, model
@@ -98,6 +99,11 @@ def test_worst_difference_both_orders():
     assert model.worst_difference([11, 17, 30], [10, 20, 30]) == 3
     assert model.worst_difference([10, 23], [12, 20]) == 3
     assert model.worst_difference([12, 20], [10, 23]) == 3
+
+
+def test_worst_difference_of_a_record():
+    # the model's codes come back from the record reader as an array
+    assert model.worst_difference(numpy.array([1016, 8, 152]), [1016, 9, 150]) == 2
 
 
 def test_worst_difference_length():
