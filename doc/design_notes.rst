@@ -1133,6 +1133,15 @@ full boost, and the sampler bench at slow reads 354 ohm at 0 V and
 about 35.7 kohm from 0.75 V up (the probe saturates there), so the top
 plate no longer settles in track and the SNDR falls by 30 dB.
 
+levels stopped on the model's record
+   In the clean-clone run of commit f35ccee every ``levels`` run stopped
+   after its transient with "The truth value of an array with more than one
+   element is ambiguous", so the levels rows had no value. The code
+   difference had moved into ``model.worst_difference``, which tested the
+   model's codes for emptiness by their truth value, and the record reader
+   returns them as an array. It now tests their length, and a pytest case
+   passes it an array.
+
 Switching energy against the power bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

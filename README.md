@@ -72,7 +72,7 @@ corner that the row does not run.
 | code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 0 | 0 | 2 | bounce | extracted array |
 | DNL from the measured bit weights, worst of 30 mismatch samples (LSB) | 0.41 | | | 0.9 | dac_ratio | extracted array |
 | power at 1 MS/s, total (uW) | 41.74 | | | 60 | power | see below |
-| sampler on-resistance, 0 to 1.0 V (ohm) | | 168 | | 200 at slow | sampler | schematic |
+| sampler on-resistance, 0 to 1.0 V (ohm) | 113 | 168 | 98 | 200 at slow | sampler | schematic |
 | sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.0004 | 0.1 | sampler | schematic |
 | sampler differential hold pedestal spread (LSB) | 0.091 | 0.255 | 0.077 | 1 | sampler | schematic |
 | worst sampler terminal-pair voltage (V) | 1.52 | 1.57 | 1.49 | 1.6 | sampler_stress | schematic |
