@@ -531,6 +531,11 @@ with the codes unchanged.
 With the model, its planted fault and the flow, ``.ci/run`` on a clean clone
 of commit f0fdc07 took 50 min 10 s of wall time on 8 cores and printed
 282.2 CPU minutes: the spec check 2374 s and the three planted faults 484 s.
+That run shared the machine with two other ngspice runs and a model run for
+most of its time. The same run on a clean clone of commit 097b3fe, with the
+machine otherwise idle and the long benches ahead of the model in the
+configuration, took 38 min 40 s and printed 213.1 CPU minutes (spec check
+1724 s, faults 435 s), with every figure equal to the first run's.
 The model runs 30 times in the spec check, 10 times under the boost
 capacitor fault and once inside each of the three ``levels`` runs, at about
 95 CPU seconds each on an idle machine (about 70 CPU minutes in all, more
