@@ -9,13 +9,12 @@ real-number model then converts the same inputs with the parameters of block run
 this corner, and model_error_lsb is its worst code difference from the transistors.
 """
 
-import math
 import sys
 from pathlib import Path
 
 from . import harness, linearity, model, waves
 from .records import RecordError
-from .run import SimulationError, environment, figure, ngspice
+from .run import SimulationError, environment, figure, named_value, ngspice
 
 LEVEL_CODES = (8, 152, 296, 440, 584, 728, 872, 1016)
 # differential input held in the gain deck, each side 0.45 V from vcm
@@ -65,17 +64,6 @@ def gain_deck(root, includes):
     return "\n".join(lines)
 
 
-def measured_value(log, name):
-    for line in log.splitlines():
-        fields = line.replace("=", " ").split()
-        if len(fields) >= 2 and fields[0] == name:
-            try:
-                return float(fields[1])
-            except ValueError:
-                break
-    raise SimulationError(f"measure {name} missing from the log")
-
-
 def main():
     setting = environment()
     root = Path.cwd()
@@ -85,12 +73,12 @@ def main():
     vcm = float(setting["vcm"])
 
     log = ngspice(gain_deck(root, includes), folder, "gain")
-    step = (measured_value(log, "after_p") - measured_value(log, "before_p")
-            - measured_value(log, "after_n") + measured_value(log, "before_n"))
+    step = (named_value(log, "after_p") - named_value(log, "before_p")
+            - named_value(log, "after_n") + named_value(log, "before_n"))
     gain = -step / (vcm + (vref - vcm) * 255 / 256)
     if not 0.5 < gain < 1.1:
         raise SimulationError(f"top-plate gain {gain:.4f} is not plausible")
-    held = (measured_value(log, "before_p") - measured_value(log, "before_n")) / HELD_INPUT
+    held = (named_value(log, "before_p") - named_value(log, "before_n")) / HELD_INPUT
     if not 0.5 < held < 1.1:
         raise SimulationError(f"held-signal gain {held:.4f} is not plausible")
     full_scale = gain / held

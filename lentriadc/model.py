@@ -9,7 +9,6 @@ sine and a slow ramp.
 """
 
 import math
-import os
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -17,7 +16,7 @@ from pathlib import Path
 
 from . import dac_ratio, histogram, spectrum
 from .records import RecordError, read_codes
-from .run import SimulationError, environment, figure, ngspice
+from .run import SimulationError, environment, figure, named_value, ngspice
 
 SOURCES = ["tb_model.sv", "adc_model.sv", "sampler_model.sv", "dac_model.sv",
            "comparator_model.sv", "clock_model.sv"]
@@ -75,9 +74,10 @@ class Parameters:
     @property
     def lsb(self):
         """Top-plate LSB: the whole differential swing over 1022 codes, as dac_ratio takes it."""
-        up = sum(step.p_up - step.n_up for step in self.steps.values())
-        down = sum(step.n_down - step.p_down for step in self.steps.values())
-        return (up + down) / (2 * (dac_ratio.CODES // 2 - 1))
+        try:
+            return dac_ratio.weights(self.steps).lsb
+        except dac_ratio.RatioError as error:
+            raise SimulationError(f"dac steps: {error}") from None
 
     @property
     def full_scale(self):
@@ -107,21 +107,6 @@ def array_deck(includes):
         ".end",
         "",
     ])
-
-
-def named_value(log, name):
-    """The number in the last line "name = number" of a log."""
-    found = None
-    for line in log.splitlines():
-        words = line.strip().strip('"').replace("=", " = ").split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            try:
-                found = float(words[2])
-            except ValueError:
-                raise SimulationError(f"garbled line: {line.strip()!r}") from None
-    if found is None or not math.isfinite(found):
-        raise SimulationError(f"{name} missing from the log")
-    return found
 
 
 def level_values(log, prefix, count):

@@ -6,8 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .model import named_value
-from .run import SimulationError, figure
+from .run import SimulationError, figure, named_value
 
 
 def main():

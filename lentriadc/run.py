@@ -1,5 +1,6 @@
 """Running ngspice on a deck inside a signoff run folder."""
 
+import math
 import os
 import subprocess
 import sys
@@ -44,3 +45,18 @@ def ngspice(deck_text, folder, name):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def named_value(log, name):
+    """The number in the last line "name = number" of a log."""
+    found = None
+    for line in log.splitlines():
+        words = line.strip().strip('"').replace("=", " = ").split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            try:
+                found = float(words[2])
+            except ValueError:
+                raise SimulationError(f"garbled line: {line.strip()!r}") from None
+    if found is None or not math.isfinite(found):
+        raise SimulationError(f"{name} missing from the log")
+    return found

@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lentriadc import model, spectrum  # noqa: E402
-from lentriadc.run import SimulationError  # noqa: E402
+from lentriadc.run import named_value  # noqa: E402
 
 UNITS = {index: 2 ** index for index in range(8)}
 UNITS[8] = 1
@@ -50,20 +50,12 @@ def text(lines):
     return "".join(f"{name} {index} {value:.9e}\n" for name, index, value in lines)
 
 
-def full_scale(log):
-    for line in log.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0] == "full_scale_v":
-            return float(words[1])
-    raise SimulationError("full_scale_v missing from the run's log")
-
-
 def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__)
     run = Path(sys.argv[1])
     lines = parse((run / "sine.parameters").read_text())
-    amplitude = full_scale((run / "command.log").read_text()) * 10 ** (model.SINE_DBFS / 20)
+    amplitude = named_value((run / "command.log").read_text(), "full_scale_v") * 10 ** (model.SINE_DBFS / 20)
     folder = Path("build/noise_budget")
     folder.mkdir(parents=True, exist_ok=True)
     image = model.build(Path.cwd(), folder)

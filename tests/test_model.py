@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from lentriadc import dac_ratio, model
+from lentriadc import dac_ratio, model, run
 from lentriadc.run import SimulationError
 
 UNITS = {"c7": 128, "c6": 64, "c5": 32, "c4": 16, "c3": 8, "c2": 4, "c1": 2, "c0": 1, "cl": 1}
@@ -48,18 +48,18 @@ def test_parameter_file_counts_cl_as_element_eight():
 
 def test_named_value_takes_the_last():
     log = "offset_mv = 1.5\nother = 2\noffset_mv = -0.25\n"
-    assert model.named_value(log, "offset_mv") == -0.25
+    assert run.named_value(log, "offset_mv") == -0.25
 
 
 @pytest.mark.parametrize("log", ["", "offset_mv = nan\n", "offset_mv is 3\n"])
 def test_named_value_missing(log):
     with pytest.raises(SimulationError):
-        model.named_value(log, "offset_mv")
+        run.named_value(log, "offset_mv")
 
 
 def test_named_value_garbled():
     with pytest.raises(SimulationError):
-        model.named_value("offset_mv = 1.2.3\n", "offset_mv")
+        run.named_value("offset_mv = 1.2.3\n", "offset_mv")
 
 
 def test_level_values():
