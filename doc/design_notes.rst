@@ -1147,6 +1147,16 @@ levels stopped on the model's record
    returns them as an array. It now tests their length, and a pytest case
    passes it an array.
 
+Track started as if the sampler had tracked through the hold
+   The first input update of a track took its ramp from the last update of
+   the previous track, 750 ns earlier, so with a slow switch the plate had
+   that whole hold time to follow the input. Each track now starts from the
+   held plate at the rising clks. With the parameters of the clean-clone run
+   of f0fdc07, the sine of tt sample 3 still gives 59.08 dB and slow sample 1
+   60.31 dB, while slow sample 7 under the boost capacitor fault falls from
+   29.27 dB to 28.66 dB. The figures of the README and the datasheet are
+   those of f0fdc07, before this change.
+
 Switching energy against the power bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

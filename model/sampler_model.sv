@@ -51,14 +51,22 @@ module sampler_model (
         return $dist_normal(seed, 0, 1_000_000) / 1.0e6;
     endfunction
 
-    // track: first-order response to a ramp from the last update
+    // track: first-order response to a ramp from the last update. Each track starts from
+    // the held plate at the rising clks, so the hold time before it counts for nothing
+    always @(posedge clks) begin
+        previous_input = vin;
+        previous_time = $realtime;
+    end
+
     always @(vin) begin
         real span, slope, tau;
         span = $realtime - previous_time;
-        if (clks && tracking_error && span > 0.0) begin
-            slope = (vin - previous_input) / span;
-            tau = (rsource + lookup(1'b0, 0.5 * (vin + previous_input))) * ctrack * 1e9;
-            plate = vin - slope * tau + (plate - previous_input + slope * tau) * $exp(-span / tau);
+        if (clks && tracking_error) begin
+            if (span > 0.0) begin
+                slope = (vin - previous_input) / span;
+                tau = (rsource + lookup(1'b0, 0.5 * (vin + previous_input))) * ctrack * 1e9;
+                plate = vin - slope * tau + (plate - previous_input + slope * tau) * $exp(-span / tau);
+            end
         end else if (clks) begin
             plate = vin;
         end
