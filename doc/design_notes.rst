@@ -1150,12 +1150,19 @@ levels stopped on the model's record
 Track started as if the sampler had tracked through the hold
    The first input update of a track took its ramp from the last update of
    the previous track, 750 ns earlier, so with a slow switch the plate had
-   that whole hold time to follow the input. Each track now starts from the
-   held plate at the rising clks. With the parameters of the clean-clone run
-   of f0fdc07, the sine of tt sample 3 still gives 59.08 dB and slow sample 1
-   60.31 dB, while slow sample 7 under the boost capacitor fault falls from
-   29.27 dB to 28.66 dB. The figures of the README and the datasheet are
-   those of f0fdc07, before this change.
+   that whole hold time to follow the input. The plate was also only moved
+   when the input changed while clks was high, so the last update, made as
+   clks fell, was lost and the hold kept the plate of the update before it.
+   Each track now starts from the held plate at the rising clks, and the
+   plate is brought up to the falling clks. A first version of the fix left
+   out the second part, and every DC level of ``levels`` then held a stale
+   plate (model_agreement 520 LSB in the clean-clone run of 3e0837f). With
+   the parameters of the clean-clone run of f0fdc07 the mended model gives
+   59.02 dB for the sine of tt sample 3 (59.08 before), 60.23 dB for slow
+   sample 1 (60.31), 28.34 dB for slow sample 7 under the boost capacitor
+   fault (29.27), and the eight levels at tt, slow and fast on their
+   targets. The figures of the README and the datasheet are those of
+   f0fdc07, before this change.
 
 Switching energy against the power bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -52,30 +52,32 @@ module sampler_model (
     endfunction
 
     // track: first-order response to a ramp from the last update. Each track starts from
-    // the held plate at the rising clks, so the hold time before it counts for nothing
+    // the held plate at the rising clks, so the hold time before it counts for nothing,
+    // and the plate is brought up to the falling clks even when the input has not moved
+    task automatic follow();
+        real span, slope, tau;
+        span = $realtime - previous_time;
+        if (!tracking_error) begin
+            plate = vin;
+        end else if (span > 0.0) begin
+            slope = (vin - previous_input) / span;
+            tau = (rsource + lookup(1'b0, 0.5 * (vin + previous_input))) * ctrack * 1e9;
+            plate = vin - slope * tau + (plate - previous_input + slope * tau) * $exp(-span / tau);
+        end
+        previous_input = vin;
+        previous_time = $realtime;
+    endtask
+
     always @(posedge clks) begin
         previous_input = vin;
         previous_time = $realtime;
     end
 
-    always @(vin) begin
-        real span, slope, tau;
-        span = $realtime - previous_time;
-        if (clks && tracking_error) begin
-            if (span > 0.0) begin
-                slope = (vin - previous_input) / span;
-                tau = (rsource + lookup(1'b0, 0.5 * (vin + previous_input))) * ctrack * 1e9;
-                plate = vin - slope * tau + (plate - previous_input + slope * tau) * $exp(-span / tau);
-            end
-        end else if (clks) begin
-            plate = vin;
-        end
-        previous_input = vin;
-        previous_time = $realtime;
-    end
+    always @(vin) if (clks) follow();
 
     // hold: pedestal of the switch, and the sampled kT/C noise
     always @(negedge clks) begin
+        follow();
         sampled_input = vin;
         held = plate;
         if (pedestal_error) held = held + lookup(1'b1, vin);
