@@ -107,7 +107,7 @@ there is none, and the test or run that covers it.
      - Seven whole-converter transients and thirty model samples may take
        more than an hour of CI.
      - moderate
-     - The model-moving fault aims at ``sndr_slow`` (10 runs). Each model
+     - The model-moving fault aims at ``sndr_slow_plain`` (one run). Each model
        sample simulates only what mismatch moves. ``minutes`` is set on the
        long benches.
      - ``.ci/run`` prints its own CPU time, which must stay within 120
@@ -118,7 +118,8 @@ there is none, and the test or run that covers it.
      - moderate
      - The model-moving circuit fault is the sampler's bootstrap capacitor at
        a tenth of its size, in a block that stays schematic.
-     - Fault ``bootstrap_cap_tenth`` on ``sndr_slow`` at slow, 10 samples.
+     - Fault ``bootstrap_cap_tenth`` on ``sndr_slow_plain``, the model at
+       the plain slow corner.
    * - R2-1
      - An input within 0.001 LSB of zero leaves both comparator outputs near
        mid-supply. A plain OR of the outputs clocks the logic with an
