@@ -63,22 +63,30 @@ def quadrant_ranks():
 
 def placement():
     """Bit of each unit, [row][column] with row 0 at the bottom."""
-    shares = [("c7", 32), ("c6", 16), ("c5", 8), ("c4", 4), ("c3", 2), ("c2", 1)]
-    order = []
-    for bit, count in shares:
-        order += [bit] * count
+    # a unit beside the dummies couples about 0.03 fF less to the top plate, so every bit
+    # gets a share of the outer ring in proportion to its units, and c7 takes the corner,
+    # which has dummies on two sides
+    shares = [("c7", 32, 7), ("c6", 16, 4), ("c5", 8, 2), ("c4", 4, 1), ("c3", 2, 1), ("c2", 1, 0)]
     ranks = quadrant_ranks()
     half = UNITS // 2
     grid = [[None] * UNITS for _ in range(UNITS)]
 
-    # quadrants mirrored about both axes, rank 63 at the centre
-    for row in range(half):
-        for column in range(half):
-            rank = ranks[row][half - 1 - column]
-            bit = order[rank] if rank < len(order) else None
-            for r, c in ((row, column), (row, UNITS - 1 - column), (UNITS - 1 - row, column),
-                         (UNITS - 1 - row, UNITS - 1 - column)):
-                grid[r][c] = bit
+    # quadrant cells in rank order, the outer ring and the rest apart
+    cells = sorted((ranks[row][half - 1 - column], row, column) for row in range(half) for column in range(half))
+    outer = [(row, column) for _, row, column in cells if row == 0 or column == 0]
+    outer.sort(key=lambda cell: cell != (0, 0))
+    inner = [(row, column) for _, row, column in cells if row and column]
+    bits = {}
+    for bit, count, on_ring in shares:
+        bits.update(zip(outer[:on_ring], [bit] * on_ring))
+        bits.update(zip(inner[:count - on_ring], [bit] * (count - on_ring)))
+        outer, inner = outer[on_ring:], inner[count - on_ring:]
+
+    # quadrants mirrored about both axes, the last inner cell at the centre
+    for (row, column), bit in bits.items():
+        for r, c in ((row, column), (row, UNITS - 1 - column), (UNITS - 1 - row, column),
+                     (UNITS - 1 - row, UNITS - 1 - column)):
+            grid[r][c] = bit
 
     # the four centre units: c1 on one diagonal, c0 and cl on the other
     grid[half - 1][half - 1] = grid[half][half] = "c1"
