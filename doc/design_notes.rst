@@ -891,7 +891,9 @@ One side's array is drawn by ``layout/dac_unit_array.py``. The 256 units of
 a common-centroid order: an 8 x 8 ordered-dither matrix fills one quadrant and
 is mirrored about both axes, so every bit of four or more units has the same
 share in each quadrant, C1 takes one diagonal of the four centre units and C0
-and CL the other. Each unit's Metal5 plate drops through two Via4 in a tab,
+and CL the other. The 15 cells of a quadrant on the outer ring of the field,
+beside the dummies, go to C7, C6, C5, C4 and C3 as 7, 4, 2, 1 and 1, with C7
+on the corner, and the dither order fills the rest of the quadrant. Each unit's Metal5 plate drops through two Via4 in a tab,
 0.81 um clear of the MIM, onto a Metal4 bar and through one Via3 onto the
 Metal3 strip of its bit. A column carries only the strips of the bits that it
 holds, spread across the plate width, and every gap between plates has a vss
@@ -902,11 +904,11 @@ Metal2 below the array, and a p+ ring under the vss ring ties the substrate.
 
 .. figure:: figures/dac_unit_array.png
 
-   The drawn array of commit 46cb1ea (``make layout-figure``), buses at the
+   The drawn array of commit bb2d618 (``make layout-figure``), buses at the
    bottom left and the TopMetal2 spine to the ``top`` port at the top.
 
 The figures below come from the extracted layout (Magic, capacitance only),
-``signoff run signoff/dac_unit_array.toml`` at commit 46cb1ea, bench
+``signoff run signoff/dac_unit_array.toml`` at commit bb2d618, bench
 ``dac_array``. The array's own top-plate capacitance to vss scales the DAC
 full scale by a = Ctotal/(Ctotal + Cpar). The input full scale follows from a
 as in the architecture, with C3 tracking the input, and leaves out the
@@ -940,17 +942,17 @@ comparator and sampler, which the whole-converter benches add.
      - 1.020
      - 1.018
    * - C7/C0
-     - 127.62
-     - 127.65
-     - 127.58
+     - 127.61
+     - 127.64
+     - 127.57
    * - C6/C0, C5/C0, C4/C0
-     - 63.74, 31.94, 15.96
-     - 63.77, 31.94, 15.96
-     - 63.72, 31.93, 15.96
+     - 63.82, 31.90, 15.95
+     - 63.83, 31.91, 15.96
+     - 63.80, 31.89, 15.95
    * - C3/C0, C2/C0, C1/C0, CL/C0
-     - 7.988, 3.989, 1.999, 0.9994
-     - 7.989, 3.990, 1.999, 0.9995
-     - 7.987, 3.988, 1.999, 0.9994
+     - 7.968, 3.989, 1.999, 0.9994
+     - 7.971, 3.990, 1.999, 0.9995
+     - 7.965, 3.988, 1.999, 0.9994
    * - worst bit off its share of the array (%)
      - 0.30
      - 0.27
@@ -1028,6 +1030,43 @@ Bottom-plate strips coupled the small bits
 Strips off the 5 nm grid
    Spreading the strips evenly put some Metal3, Via2 and Via3 off the 5 nm
    drawing grid. Strip centres are now rounded to 10 nm.
+
+Outer ring held by C6 and C7 alone
+   Without mismatch the extracted array gave a DNL of 0.26 LSB at code 255
+   (C6 127.87 and C5 64.07 against C7 at 256), where the schematic array gives
+   0.003 LSB. A unit on the outer ring of the 16 x 16 field sits beside dummies
+   whose top plates are on vss and couples about 0.03 fF less to the top plate
+   than an inner unit, a corner unit about twice that. The dither order had put
+   28 of C6's 64 units and 32 of C7's 128 on the ring and none of the smaller
+   bits', so a C6 unit coupled 0.363 fF against 0.379 fF for a C5 unit. Each
+   quadrant's ring cells are now shared as above, which gives C7 to C4 exactly
+   their share of the dummy edges, and C7 to C4 couple 0.370 to 0.372 fF a
+   unit. The top-plate capacitance to vss stays at 26.0 fF. ``signoff sim
+   signoff/lentriadc.toml dac_ratio --corner tt --samples 0`` on the
+   extraction gives these weights and DNL (C7 at 256 in the first run):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Placement
+        - C7, C6, C5, C4, C3
+        - DNL (LSB), at code
+      * - ring held by C7 and C6, commit 69fb856
+        - 256, 127.87, 64.07, 32.02, 16.02
+        - 0.259, 255
+      * - ring shared 7, 4, 2, 1, 1, C7 on the corner, commit ed2b1b0
+        - 255.99, 128.02, 63.99, 32.00, 15.98
+        - 0.038, 31
+      * - ring shared 8, 4, 2, 1, 0, C7 on the corner
+        - 255.97 for C7, the largest error
+        - 0.072, 511
+      * - ring shared 7, 4, 2, 1, 1, C3 on the corner
+        - 15.95 for C3, the largest error
+        - 0.072, 287
+
+   The row ``dac_ratio_plain`` holds this DNL to 0.05 LSB at tt. A shield
+   between the ring and the dummies was not used, because it would turn the
+   difference into top-plate capacitance, which the full scale cannot spare.
 
 DAC ratios under mismatch
 -------------------------
