@@ -7,8 +7,10 @@ failing case. A second reading of the plan and the specification added the
 cases R2-1 to R2-4, and a reading of the netlists, benches and documents of
 the converter as built added R3-1 to R3-8. A reading of the converter with
 its model, flow and drawn array, beside a clean-clone CI run and short block
-runs, added R4-1 to R4-9. The table gives the fix now in the design, or the reason
-there is none, and the test or run that covers it.
+runs, added R4-1 to R4-9. A reading of the converter with its clocked control,
+beside a clean-clone CI run and one pinned to two cores, added R5-6 and R5-7.
+The table gives the fix now in the design, or the reason there is none, and
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +334,30 @@ there is none, and the test or run that covers it.
        figures or stop, so CI stays over its budget.
      - ``.ci/run`` prints its CPU total; the figure and the attempts stand
        in ``signoff/pending`` and the design notes.
+   * - R5-6
+     - A clean-clone ``.ci/run`` of 69fb856 took 209.3 CPU minutes, and
+       pinned to two cores 1 h 52 min 34 s, 7 minutes inside CI's 120, with
+       the calibration and crosstalk benches still to come. The ten
+       whole-converter transients took about 120 CPU minutes, the bootstrap
+       fault 20 (it reran ``sndr_slow`` with its ten samples) and the 30
+       ``dac_ratio`` runs 24. Of the converter's 619 transistors 288 were in
+       the 18 drivers and 166 in interface cells.
+     - serious
+     - The bottom-plate steering is shared by both sides of a bit and sits
+       in kit cells in front of the drivers, and each driver is its output
+       stage and Vcm gate. The bootstrap fault is judged on the model at the
+       plain slow corner (row ``sndr_slow_plain``). The DAC step deck holds
+       the arrays, the drivers, the samplers and the comparator in reset.
+       The arrays come first in every netlist that holds them.
+     - ``.ci/run`` on a clean clone pinned to two cores, its wall time and
+       CPU total, and the CPU of each bench in the design notes.
+   * - R5-7
+     - Without mismatch the extracted array gave a DNL of 0.26 LSB at code
+       255, against 0.003 LSB for the schematic array, because the outer
+       ring of the field, whose units couple about 0.03 fF less to the top
+       plate beside the dummies, held C6 and C7 alone. With mismatch the
+       model's DNL reached 0.83 LSB against 0.9.
+     - medium
+     - Each quadrant's 15 ring cells go to C7, C6, C5, C4 and C3 as 7, 4, 2,
+       1 and 1. The DNL without mismatch is 0.038 LSB.
+     - Row ``dac_ratio_plain`` at tt, at most 0.05 LSB, on the extraction.
