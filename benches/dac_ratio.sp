@@ -1,5 +1,5 @@
 dac bit weights, both arrays with their drivers, samplers and comparator attached
-.include $ROOT/spice/dac.spice
+.include $ROOT/spice/dac_drive.spice
 .include $ROOT/spice/adc_core.spice
 .csparam phase=30e-9
 .csparam first=300e-9

@@ -1,5 +1,9 @@
 msb settling of the tri-level dac, both sides, with sampler, comparator and clock generator
-.include $ROOT/spice/dac.spice
+.include $ROOT/spice/dac_drive.spice
+* arrays first, as in adc_core, so their mismatch draws are those of the converter
+xarrayp top_p c7_p c6_p c5_p c4_p c3_p c2_p c1_p c0_p cl_p 0 dac_unit_array
+xarrayn top_n c7_n c6_n c5_n c4_n c3_n c2_n c1_n c0_n vcm 0 dac_unit_array
+
 .csparam vsupply={vdd}
 .csparam lsb={2*vref/1024}
 
@@ -56,20 +60,14 @@ xflopfirst first first_n ready vdd clksb_int vdd 0 sg13g2_dfrbp_1
 xflopdir dir7 dir7_n first decision clksb_int vdd 0 sg13g2_dfrbp_1
 xflopcm set7 cm7 first vdd clksb_int vdd 0 sg13g2_dfrbp_1
 
-* interface buffers as in adc_core
-xcmbuf7 cmb7 cm7 vdd 0 sg13g2_buf_2
-xdirbuf7 upn7 dir7 vdd 0 sg13g2_buf_1
-xdirinv7 upp7 upn7 vdd 0 sg13g2_inv_1
-
-* arrays; every other bit and the n side cl stay on vcm
-xdacp top_p cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upp7 0 0 0 0 0 0 0 0 vref vcm c3source_p refgnd vdd 0 dac
-xdacn top_n cmb7 vdd vdd vdd vdd vdd vdd vdd vdd upn7 0 0 0 0 0 0 0 0 vref vcm c3source_n refgnd vdd 0 dac
+* drivers as in adc_core, steered by the flops. Every other bit and the N side CL stay on vcm
+xdrive c7_p c6_p c5_p c4_p c3_p c2_p c1_p c0_p cl_p c7_n c6_n c5_n c4_n c3_n c2_n c1_n c0_n vdd cm7 vdd vdd vdd vdd vdd vdd vdd 0 dir7 0 0 0 0 0 0 0 vref vcm c3source_p c3source_n refgnd vdd 0 dac_drive
 
 * the direct newton step of the operating point fails on the closed loop at slow, and stacked
 * driver nodes that float while both their devices are off stop the transient without a shunt.
 * the step is held to 0.1 ns, since larger gear steps still stopped one run at the reference line
 .option method=gear reltol=1e-4 noopiter rshunt=1e12
-.save v(top_p) v(top_n) v(ready) v(compclk) v(cmb7)
+.save v(top_p) v(top_n) v(ready) v(compclk) v(cm7)
 .tran 1n 1500n 0 0.1n
 
 .control
@@ -81,12 +79,12 @@ let vdiff = v(top_p) - v(top_n)
 * for the datasheet's settling figure
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt vdiff v(compclk) v(cmb7)
+wrdata settle.txt vdiff v(compclk) v(cm7)
 
 * sampled as compclk starts to rise, since the comparator kickback during the edge is not dac settling
 * first conversion, differential step down
 meas tran ready_down when v(ready)=$&half rise=1 td=250n
-meas tran switch_down when v(cmb7)=$&half fall=1 td=250n
+meas tran switch_down when v(cm7)=$&half fall=1 td=250n
 meas tran edge_down when v(compclk)=$&start rise=1 td=$&switch_down
 let late_down = edge_down + 200n
 meas tran early_level_down find vdiff at=$&edge_down
@@ -94,7 +92,7 @@ meas tran late_level_down find vdiff at=$&late_down
 
 * second conversion, differential step up
 meas tran ready_up when v(ready)=$&half rise=1 td=1250n
-meas tran switch_up when v(cmb7)=$&half fall=1 td=1250n
+meas tran switch_up when v(cm7)=$&half fall=1 td=1250n
 meas tran edge_up when v(compclk)=$&start rise=1 td=$&switch_up
 let late_up = edge_up + 200n
 meas tran early_level_up find vdiff at=$&edge_up

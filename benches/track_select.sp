@@ -39,9 +39,12 @@ vsigo srco 0 {vcm}
 rsigo srco vino 50
 xso vino opposite top clks_sample clksb_int vdd 0 sampler
 xto c3srco vino vcm clks_int vdd 0 track_select
-vcm3 cm3 0 {vdd}
-vup3 up3 0 0
-xd c3bot cm3 up3 vref c3src 0 vdd 0 dac_driver units=8
+* steering held as dac_drive holds it with cm high: vcm gate on, output stage off
+vcmt3 cmt3 0 {vdd}
+vcmb3 cmb3 0 0
+vpgate3 pgate3 0 {vdd}
+vngate3 ngate3 0 0
+xd c3bot cmt3 cmb3 pgate3 ngate3 vref c3src 0 vdd 0 dac_driver units=8
 xc3_0 top c3bot cap_cmim w=2.2u l=2.2u
 xc3_1 top c3bot cap_cmim w=2.2u l=2.2u
 xc3_2 top c3bot cap_cmim w=2.2u l=2.2u
@@ -55,9 +58,9 @@ xc3_7 top c3bot cap_cmim w=2.2u l=2.2u
 * with a probe current of 1 uA into its bottom plate
 vsweep vin2 0 dc 0
 xt2 c3src2 vin2 vcm vdd vdd 0 track_select
-xd2 c3bot2 cm3 up3 vref c3src2 0 vdd 0 dac_driver units=8
+xd2 c3bot2 cmt3 cmb3 pgate3 ngate3 vref c3src2 0 vdd 0 dac_driver units=8
 xt3 c3src3 vin2 vcm vdd vdd 0 track_select
-xd3 c3bot3 cm3 up3 vref c3src3 0 vdd 0 dac_driver units=8
+xd3 c3bot3 cmt3 cmb3 pgate3 ngate3 vref c3src3 0 vdd 0 dac_driver units=8
 iprobe 0 c3bot3 dc 1u
 
 .option method=gear reltol=1e-4

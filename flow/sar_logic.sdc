@@ -15,19 +15,16 @@ set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {ready decision}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clks reset}]
 set_load 0.010 [get_ports {code[*] eoc}]
 
-# cm[k] and dir[k] carry the input charge of the cm and up pins of both sides' drivers of 2^k units,
-# and cm[8] and dir[8] that of the P side's CL driver alone. The figures (fF, units 1 to 128, driver
-# wire estimate included) are the driver_load bench at tt on the schematic of commit 3669dd7, the
-# largest of a rise and a fall with the other input high or low. In adc_core an interface buffer of
-# about 3 fF sits between each line and its drivers, so these loads bound the real one from above.
-set cm_input_ff {3.611 3.893 4.656 6.319 9.650 16.309 27.683 51.658}
-set up_input_ff {4.205 4.205 4.245 5.051 6.982 10.980 18.982 35.001}
-for {set k 0} {$k < 8} {incr k} {
-    set_load [expr {2e-3 * [lindex $cm_input_ff $k]}] [get_ports cm\[$k\]]
-    set_load [expr {2e-3 * [lindex $up_input_ff $k]}] [get_ports dir\[$k\]]
+# cm[k] and dir[k] drive the steering cells of bit k in dac_drive, which both sides share, and
+# cm[8] and dir[8] those of the P side's CL. The figures (fF, bits 0 to 8, wire estimate of 3 fF
+# included) are the driver_load bench at tt on the schematic, the largest of a rise and a fall
+# with the other input high or low.
+set cm_input_ff {6.735 6.736 6.737 6.738 9.700 15.621 27.465 51.136 6.734}
+set dir_input_ff {10.323 10.323 10.322 10.322 10.322 10.322 10.322 13.194 10.323}
+for {set k 0} {$k < 9} {incr k} {
+    set_load [expr {1e-3 * [lindex $cm_input_ff $k]}] [get_ports cm\[$k\]]
+    set_load [expr {1e-3 * [lindex $dir_input_ff $k]}] [get_ports dir\[$k\]]
 }
-set_load [expr {1e-3 * [lindex $cm_input_ff 0]}] [get_ports {cm[8]}]
-set_load [expr {1e-3 * [lindex $up_input_ff 0]}] [get_ports {dir[8]}]
 
 # decision comes from the clock generator's latch. It is valid 0.83 ns before the rising ready and
 # held 16.4 ns after it, both at fast, the least over tt, slow and fast (decision_setup_ns of the
@@ -35,9 +32,9 @@ set_load [expr {1e-3 * [lindex $up_input_ff 0]}] [get_ports {dir[8]}]
 set_input_delay -clock ready -max [expr {$clk_period - 0.83}] [get_ports decision]
 set_input_delay -clock ready -min 16.4 [get_ports decision]
 
-# cm and dir must reach the DAC drivers within 1.5 ns of the rising ready at slow, and the
-# interface buffer between them takes up to 0.2 ns
-set_output_delay -clock ready -max [expr {$clk_period - 1.3}] [get_ports {cm[*] dir[*]}]
+# cm and dir drive the steering cells with no buffer between, so the 1.5 ns from the rising ready
+# at slow reaches their inputs
+set_output_delay -clock ready -max [expr {$clk_period - 1.5}] [get_ports {cm[*] dir[*]}]
 set_output_delay -clock ready -min 0 [get_ports {cm[*] dir[*]}]
 
 # code must settle within the high time of ready, so that it is stable before eoc, which the falling

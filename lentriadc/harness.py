@@ -18,7 +18,7 @@ PROBES = {
     "top_n": "v(xadc.xcore.top_n)",
     "ready": "v(xadc.ready)",
     "decision": "v(xadc.decision)",
-    "c7": "v(xadc.xcore.xdacp.c7)",
+    "c7": "v(xadc.xcore.c7_p)",
 }
 
 
@@ -121,7 +121,7 @@ def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="w
     lines = [title]
     lines += [f".include {path}" for path in includes]
     lines += [
-        f".include {root}/spice/dac.spice",
+        f".include {root}/spice/dac_drive.spice",
         f".include {root}/spice/adc_core.spice",
         f".include {root}/spice/lentriadc.spice",
         f'.model sar_logic_cosim d_cosim simulation="{root}/build/logic/sar_cosim.so" '

@@ -19,7 +19,7 @@ def gain_deck(root, includes):
     lines = ["top-plate gain of the converter"]
     lines += [f".include {path}" for path in includes]
     lines += [
-        f".include {root}/spice/dac.spice",
+        f".include {root}/spice/dac_drive.spice",
         f".include {root}/spice/adc_core.spice",
         "vsupply vdd 0 {vdd}",
         *harness.REFERENCES,
