@@ -1,6 +1,5 @@
-dac bit weights, both arrays with their drivers, samplers and comparator attached
+dac bit weights, both arrays with their drivers and samplers, the comparator in reset as their load
 .include $ROOT/spice/dac_drive.spice
-.include $ROOT/spice/adc_core.spice
 .csparam phase=30e-9
 .csparam first=300e-9
 .csparam tstep=1e-9
@@ -26,9 +25,6 @@ rinputn input_n vinn 50
 vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 250n {vdd} 250.1n 0)
 rclock clock_source clks 50
 
-* eoc held high keeps the comparator in reset
-veoc eoc 0 {vdd}
-
 * one pair at a time, C7 first and CL last, 90 ns each: vcm, then dir low (P side to vref,
 * N side to ground), then dir high (P side to ground, N side to vref), then vcm again
 vcm7 cm7 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 360n 0 360.1n {vdd})
@@ -50,22 +46,52 @@ vdir1 dir1 0 pwl(0 0 870n 0 870.1n {vdd})
 vdir0 dir0 0 pwl(0 0 960n 0 960.1n {vdd})
 vdir8 dir8 0 pwl(0 0 1050n 0 1050.1n {vdd})
 
-xcore vinp vinn vref vcm refgnd clks 0 eoc cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
-+ dir8 dir7 dir6 dir5 dir4 dir3 dir2 dir1 dir0 ready decision vdd 0 adc_core
+* adc_core's parts that a step moves, in its order, so the arrays come first and draw the
+* mismatch of every other deck. The clock generator would only hold the comparator in reset,
+* so the comparator's clock is tied low in its place, and reset is low
+xarrayp top_p c7_p c6_p c5_p c4_p c3_p c2_p c1_p c0_p cl_p 0 dac_unit_array
+xarrayn top_n c7_n c6_n c5_n c4_n c3_n c2_n c1_n c0_n vcm 0 dac_unit_array
+xdrive c7_p c6_p c5_p c4_p c3_p c2_p c1_p c0_p cl_p c7_n c6_n c5_n c4_n c3_n c2_n c1_n c0_n
++ cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0 dir8 dir7 dir6 dir5 dir4 dir3 dir2 dir1 dir0
++ vref vcm c3source_p c3source_n refgnd vdd 0 dac_drive
+
+* sample clock path
+xclockbuf clks_int clks vdd 0 sg13g2_buf_4
+xsamplenand clksb_int clks_int vdd vdd 0 sg13g2_nand2_2
+xsampleinv clks_sample clksb_int vdd 0 sg13g2_inv_4
+
+xsamplep vinp top_p top_n clks_sample clksb_int vdd 0 sampler
+xsamplen vinn top_n top_p clks_sample clksb_int vdd 0 sampler
+xtrackp c3source_p vinp vcm clks_int vdd 0 track_select
+xtrackn c3source_n vinn vcm clks_int vdd 0 track_select
+cwiretopp top_p 0 3f
+cwiretopn top_n 0 3f
+
+xcomparator top_p top_n 0 outp outn vdd 0 comparator
+
+* reference decoupling
+xdecapref1 vref refgnd cap_cmim w=50u l=50u
+xdecapref2 vref refgnd cap_cmim w=50u l=50u
+xdecapref3 vref refgnd cap_cmim w=50u l=50u
+xdecapref4 vref refgnd cap_cmim w=50u l=50u
+xdecapcm1 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm2 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm3 vcm refgnd cap_cmim w=50u l=50u
+xdecapcm4 vcm refgnd cap_cmim w=50u l=50u
 
 * the direct newton step of the operating point fails on the closed loop at slow, and stacked
 * driver nodes that float while both their devices are off stop the transient without a shunt
 .option method=gear reltol=1e-4 noopiter rshunt=1e12
-.save v(xcore.top_p) v(xcore.top_n)
+.save v(top_p) v(top_n)
 * the plates are read on a 1 ns grid, but between moves they are flat, so the internal step
 * may grow to 10 ns
 .tran 1n 1110n 0 10n
 
 .control
 run
-linearize v(xcore.top_p) v(xcore.top_n)
-let top_p = v(xcore.top_p)
-let top_n = v(xcore.top_n)
+linearize v(top_p) v(top_n)
+let top_p = v(top_p)
+let top_n = v(top_n)
 
 * each top plate's move from 1 ns before its pair leaves vcm to 1 ns before each later
 * change, printed as differences since echo keeps six digits
