@@ -883,6 +883,128 @@ the comparator, logic and driver edges at reltol 1e-4, are most of it. The
 ten runs stay near 95 CPU minutes and the 43 model runs near 60, so CI
 remains over 120 CPU minutes with every figure kept (``signoff/pending``).
 
+Shared steering cells
+   The 18 drivers and the interface cells held 378 of the converter's 619 PSP
+   transistors. With the steering shared by both sides of a bit (below, under
+   Bottom-plate drivers) they hold 228, and the converter 469. ``signoff
+   sim`` of one bench at one corner on the extracted array, one job each, on
+   a machine running other simulations beside it, before at commit 69fb856
+   and after at commit 653130c (the array of 69fb856 in both):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - CPU s before
+        - CPU s after
+        - Figures before and after
+      * - ``levels``, tt
+        - 1228
+        - 891
+        - every code on target, model_error 0, model_top_plate 0.0789 and
+          0.0779 LSB, full scale 1.00342 V, eoc margin 536.07 and 536.06 ns
+      * - ``power``, tt
+        - 712
+        - 518
+        - analog 12.34 and 11.50 uW, Vref 1.76 and 1.88 uW, Vcm net -0.05
+          and -0.11 uW, logic 7.59 and 7.10 uW
+      * - ``bounce``, slow
+        - 1300
+        - 857
+        - spread 1 LSB, codes 964 and 965, in both
+      * - ``ripple``, fast
+        - 926
+        - 737
+        - spread 0 in both
+      * - ``settle``, slow
+        - 383
+        - 343
+        - msb_error 0.0068 and 0.0078 LSB
+      * - ``dac_ratio``, tt
+        - 87
+        - 53
+        - DNL 0.2593 and 0.2592 LSB, weights equal to four digits
+      * - ``model``, slow
+        - 145
+        - 111
+        - every figure the same (SNDR 60.373 dB)
+
+DAC step deck without the clock generator
+   The DAC step deck runs in ``dac_ratio`` and in every model run, and with
+   ``adc_core`` it carried the clock generator, whose only part there was to
+   hold the comparator in reset through eoc. The deck now holds the arrays
+   first, ``dac_drive``, the samplers with ``adc_core``'s clock path, both
+   ``track_select`` blocks, the top-plate route, the comparator with its
+   clock tied low (its reset state) and the reference decoupling. At tt on
+   the array of 69fb856 it took 39.7 CPU seconds against 52.7 with
+   ``adc_core`` (commit f298f12), and every printed step agreed within
+   0.1 uV and every residue within 0.08 uV, against an LSB of 1.9 mV.
+
+Planted faults on short runs
+   A planted fault reruns its row at every corner and sample of that row, so
+   the sampler fault on ``sndr_slow`` reran the model ten times (about 20 CPU
+   minutes). It now fails the project's row ``sndr_slow_plain``, the same
+   56 dB limit on the model at the plain slow corner, which runs once. With
+   the fault the plain slow model gave 29.16 dB (148 CPU seconds, commit
+   69fb856 with the patch applied), against 28.4 to 29.6 dB over the ten
+   samples before. The row costs one model run of the spec check.
+
+Bottom-plate drivers
+--------------------
+
+The logic's cm[k] and dir[k] drive kit cells in ``dac_drive`` directly, and
+both sides of a bit share them. Two inverters give cmb and cmt, an inverter
+gives dirb, two nor2 give the output stages' NMOS gates, ngate_n =
+nor(dir, cmt) and ngate_p = nor(dirb, cmt), and an inverter on each gives the
+other side's PMOS gate. This works because the P side's direction is the
+inverse of the N side's. Each ``dac_driver`` holds its output stage (PMOS to
+vref in its own well, NMOS to the reference ground) and its Vcm transmission
+gate, sized per unit as before. The steering cells are sized for a fanout of
+about 4, except C7's cmt, which drives 205 um of Vcm NMOS at a fanout of 7
+(about 0.1 ns more at slow).
+
+The nors take cmt, so when cm falls the Vcm gates open before either output
+device turns on. When cm rises at the start of track, the output PMOS turns
+off about two gate delays after the Vcm gate turns on. That lets about
+0.12 pC of Vref charge reach Vcm each conversion (Vref 1.88 against 1.76 uW
+at tt), which costs power only. The Vcm gate keeps its PMOS in every driver.
+It adds 1% of conductance at vcm at slow, but a plate kicked to 0.7 V meets
+96 kohm with it and 432 kohm without it in a gate of one unit, where the
+NMOS saturates (a DC sweep at slow). The N side's CL is wired to vcm, since
+it never leaves it.
+
+.. list-table:: PSP transistors
+   :header-rows: 1
+
+   * - Part
+     - before (69fb856)
+     - after
+   * - drivers and interface cells
+     - 288 + 90
+     - 68 + 160
+   * - per bit, both sides
+     - 42
+     - 26
+   * - whole converter
+     - 619
+     - 469
+   * - DAC step deck
+     - 555
+     - about 320, without the clock generator
+
+The flow's cm and dir loads are now the steering cells' own input charge
+with 3 fF of wire (``flow/driver_load.sp`` at tt, 6.7 to 51.1 fF on cm, 10.3
+to 13.2 fF on dir), each counted once, and the 1.5 ns budget from ready
+reaches the steering inputs directly. The flow gave a setup slack of
+0.235 ns at slow (0.055 ns before), a hold slack of 0.152 ns at fast, no
+routing violation and 87 cells of 1981 um2.
+
+The two unit arrays are the first instances of ``adc_core`` and of every
+deck that holds them, because mismatch is drawn device by device in netlist
+order, so that a change to any other block leaves the arrays' draws as they
+are. ``tests/test_netlist_order.py`` checks that the first kit devices of
+each such deck are the arrays' 512 units.
+
 DAC unit array layout
 ---------------------
 
