@@ -990,7 +990,7 @@ it never leaves it.
      - 469
    * - DAC step deck
      - 555
-     - about 320, without the clock generator
+     - 314, without the clock generator
 
 The flow's cm and dir loads are now the steering cells' own input charge
 with 3 fF of wire (``flow/driver_load.sp`` at tt, 6.7 to 51.1 fF on cm, 10.3
