@@ -24,31 +24,32 @@ module dac_model (
     real vcm = 0.5;
     bit  settling_error = 1'b1;
 
-    // C3 tracks the input in track and returns to vcm once the switches open, a move
-    // of (vcm - input) on its bottom plate, scaled as its vref step is
-    function automatic real c3_return(input real step, input real level, input real input_level);
-        return step / level * (vcm - input_level);
-    endfunction
-
     logic [8:0] previous_cm = '1;
     int latest = -1;
+    int element;
+    real sum_p, sum_n;
 
     always @(cm or dir or held_p or held_n or input_p or input_n) begin
-        real sum_p, sum_n;
-        for (int element = 0; element < ELEMENTS; element++)
-            if (previous_cm[element] && !cm[element]) latest = element;
-        if (&cm) latest = -1;
-        previous_cm = cm;
+        // C3 tracks the input in track and returns to vcm once the switches open, a move
+        // of (vcm - input) on its bottom plate, scaled as its vref step is
+        sum_p = held_p + p_up[3] / (vref - vcm) * (vcm - input_p);
+        sum_n = held_n + n_up[3] / -vcm * (vcm - input_n);
 
-        sum_p = held_p + c3_return(p_up[3], vref - vcm, input_p);
-        sum_n = held_n + c3_return(n_up[3], -vcm, input_n);
         // dir low moves the P side to vref and the N side to ground
-        for (int element = 0; element < ELEMENTS; element++) begin
+        for (element = 0; element < ELEMENTS; element++) begin
             if (!cm[element]) begin
-                sum_p = sum_p + (dir[element] ? p_down[element] : p_up[element]);
-                sum_n = sum_n + (dir[element] ? n_down[element] : n_up[element]);
+                if (previous_cm[element]) latest = element;
+                if (dir[element]) begin
+                    sum_p = sum_p + p_down[element];
+                    sum_n = sum_n + n_down[element];
+                end else begin
+                    sum_p = sum_p + p_up[element];
+                    sum_n = sum_n + n_up[element];
+                end
             end
         end
+        if (&cm) latest = -1;
+        previous_cm = cm;
 
         // the element that moved last has not quite settled by the next comparison.
         // a move down on one side is the move up of the other side mirrored, since the
