@@ -10,6 +10,7 @@ module sampler_model (
 
     localparam int LEVELS = 5;
     localparam real BOLTZMANN = 1.380649e-23;
+    localparam int RON = 0, PEDESTAL = 1, LEAKAGE = 2;
 
     // from the block runs of the corner
     real ron [0:LEVELS-1];
@@ -32,40 +33,25 @@ module sampler_model (
     real previous_input = 0.0;
     realtime previous_time = 0.0;
 
-    // place of a level in the tables, counted in levels, flat beyond their ends
-    function automatic real place(input real level);
-        real position;
+    // linear between the levels of the table of a quantity, flat beyond its ends
+    function automatic real lookup(input int quantity, input real level);
+        real position, share, below, above;
+        int index;
         position = (level - level_low) / level_step;
         if (position < 0.0) position = 0.0;
         if (position > LEVELS - 1) position = LEVELS - 1;
-        return position;
-    endfunction
+        index = $rtoi(position);
+        if (index > LEVELS - 2) index = LEVELS - 2;
+        share = position - index;
+        case (quantity)
+            RON:       begin below = ron[index];      above = ron[index+1];      end
+            PEDESTAL:  begin below = pedestal[index]; above = pedestal[index+1]; end
+            default:   begin below = leakage[index];  above = leakage[index+1];  end
+        endcase
 
-    function automatic int below_index(input real position);
-        return $rtoi(position) > LEVELS - 2 ? LEVELS - 2 : $rtoi(position);
-    endfunction
-
-    // linear between the levels of the table
-    function automatic real lookup(input bit of_pedestal, input real level);
-        real share, below, above;
-        int index;
-        index = below_index(place(level));
-        share = place(level) - index;
-        below = of_pedestal ? pedestal[index] : ron[index];
-        above = of_pedestal ? pedestal[index+1] : ron[index+1];
-        return below + share * (above - below);
-    endfunction
-
-    // the open switch leaks in subthreshold, exponentially in the input, so the table is
-    // interpolated on a log scale wherever both of its neighbours are positive
-    function automatic real leak(input real level);
-        real share, below, above;
-        int index;
-        index = below_index(place(level));
-        share = place(level) - index;
-        below = leakage[index];
-        above = leakage[index+1];
-        if (below > 0.0 && above > 0.0) return below * $pow(above / below, share);
+        // the open switch leaks in subthreshold, exponentially in the input, so its table
+        // is interpolated on a log scale wherever both neighbours are positive
+        if (quantity == LEAKAGE && below > 0.0 && above > 0.0) return below * $pow(above / below, share);
         return below + share * (above - below);
     endfunction
 
@@ -76,19 +62,20 @@ module sampler_model (
     // track: first-order response to a ramp from the last update. Each track starts from
     // the held plate at the rising clks, so the hold time before it counts for nothing,
     // and the plate is brought up to the falling clks even when the input has not moved
-    task automatic follow();
-        real span, slope, tau;
-        span = $realtime - previous_time;
+    function automatic void follow();
+        real now, span, slope, tau;
+        now = $realtime;
+        span = now - previous_time;
         if (!tracking_error) begin
             plate = vin;
         end else if (span > 0.0) begin
             slope = (vin - previous_input) / span;
-            tau = (rsource + lookup(1'b0, 0.5 * (vin + previous_input))) * ctrack * 1e9;
+            tau = (rsource + lookup(RON, 0.5 * (vin + previous_input))) * ctrack * 1e9;
             plate = vin - slope * tau + (plate - previous_input + slope * tau) * $exp(-span / tau);
         end
         previous_input = vin;
-        previous_time = $realtime;
-    endtask
+        previous_time = now;
+    endfunction
 
     always @(posedge clks) begin
         previous_input = vin;
@@ -102,9 +89,9 @@ module sampler_model (
         follow();
         sampled_input = vin;
         held = plate;
-        if (pedestal_error) held = held + lookup(1'b1, vin);
+        if (pedestal_error) held = held + lookup(PEDESTAL, vin);
         if (noisy) held = held + gaussian() * $sqrt(BOLTZMANN * kelvin / csample);
-        leak_rate = leakage_error ? leak(vin) / csample * 1e-9 : 0.0;
+        leak_rate = leakage_error ? lookup(LEAKAGE, vin) / csample * 1e-9 : 0.0;
     end
 
 endmodule
