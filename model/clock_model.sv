@@ -11,11 +11,11 @@ module clock_model (
     // delays in ns of the clock generator at fast (clockgen bench), where the hold leakage of the
     // samplers makes the time from the sampling edge count; at tt and slow the leakage is 60 times
     // smaller or less, and the delays move no code, since the settling residue is the DAC's
-    real first = 3.7;
-    real decide = 1.8;
-    real width = 1.2;
-    real settle = 16.4;
-    real lead = 0.5;
+    localparam real FIRST = 3.7;
+    localparam real DECIDE = 1.8;
+    localparam real WIDTH = 1.2;
+    localparam real SETTLE = 16.4;
+    localparam real LEAD = 0.5;
 
     initial begin
         compclk = 1'b0;
@@ -24,18 +24,18 @@ module clock_model (
     end
 
     always @(negedge clks) begin
-        #(first - lead);
+        #(FIRST - LEAD);
         while (!eoc && !clks) begin
             strobe = 1'b1;
-            #(lead);
+            #(LEAD);
             strobe = 1'b0;
             compclk = 1'b1;
-            #(decide);
+            #(DECIDE);
             ready = 1'b1;
-            #(width);
+            #(WIDTH);
             ready = 1'b0;
             compclk = 1'b0;
-            #(settle - width - lead);
+            #(SETTLE - WIDTH - LEAD);
         end
     end
 
