@@ -26,7 +26,8 @@ module dac_model (
 
     logic [8:0] previous_cm = '1;
     int latest = -1;
-    int element;
+    // a 4-bit index steps the loop below faster in Icarus than an int
+    logic [3:0] element;
     real sum_p, sum_n;
 
     always @(cm or dir or held_p or held_n or input_p or input_n) begin
