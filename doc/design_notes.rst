@@ -940,6 +940,21 @@ DAC step deck without the clock generator
    ``adc_core`` (commit f298f12), and every printed step agreed within
    0.1 uV and every residue within 0.08 uV, against an LSB of 1.9 mV.
 
+Model records in Icarus
+   In Icarus the cost of the model's records follows the number of variables
+   that the executed code reads (each load costs several hundred machine
+   instructions) far more than its arithmetic. The DAC now sums its plates in
+   one pass over the elements that also finds the element that moved last,
+   with its loop index four bits wide, the sampler interpolates its tables
+   in one function, and the clock generator's delays are constants. Sums keep
+   their order, so the sine, 2 Vpp sine and ramp records of the slow run's
+   parameter files, a levels record with its plate record and six short
+   sines with each error source off came out byte-identical. The three
+   records took 3.7, 3.7 and 8.0 CPU seconds against 5.0, 5.0 and 11.0
+   (cachegrind: 990 against 1390 million instructions for a ramp of 300).
+   The conversion control is about 40% of a ramp run and stays as it is
+   taken through the flow.
+
 Planted faults on short runs
    A planted fault reruns its row at every corner and sample of that row, so
    the sampler fault on ``sndr_slow`` reran the model ten times (about 20 CPU
