@@ -15,9 +15,9 @@ The conversion control is static sg13g2_stdcell logic.
 
     vinp --[sampler]--+-- top_p ------------+--[comparator]-- outp/outn --> clockgen -- ready, decision --> sar_logic
                       |  dac_unit_array P    |       ^ compclk                 ^  ^                              |
-                      |  dac_driver x9  <----|-------|-------------------------|--|------ cm[8:0], dir[8:0] -----+
+                      |  dac_drive     <----|-------|-------------------------|--|------ cm[8:0], dir[8:0] -----+
     vinn --[sampler]--+-- top_n              |       +------------- clockgen --+  +------------------ eoc -------+
-                         dac_unit_array N, dac_driver x9
+                         dac_unit_array N, dac_drive: steering shared by both sides, dac_driver x9 P, x8 N
     clks -----> samplers, clockgen, sar_logic          vref, vcm, refgnd --> drivers, decoupling
                                                        code[9:0], eoc <-- sar_logic output register
     vinp, vinn --[track_select x2]--> each side's C3 driver, as its Vcm level: the input in track, Vcm after
@@ -182,6 +182,15 @@ Static sg13g2_stdcell logic
    a slow or metastable decision only stretches a bit. The routed logic meets
    setup and hold at the kit's slow and fast Liberty corners with a 5%
    derate.
+
+Shared bottom-plate steering
+   The logic's cm and dir lines drive kit cells that steer both sides of a
+   bit at once, since the P side moves opposite to the N side: a buffered
+   cm for the Vcm gates and two NOR gates with an inverter each for the
+   output stages. Each bottom-plate driver is then only its output stage and
+   its Vcm transmission gate, sized per unit. The NOR gates take the
+   buffered cm, so the Vcm gate opens before the output stage turns on when
+   a bit leaves Vcm.
 
 Bit timing sized for settling at slow
    The settle delay from ready to the next comparison is an RC stage,
