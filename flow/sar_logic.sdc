@@ -17,8 +17,8 @@ set_load 0.010 [get_ports {code[*] eoc}]
 
 # cm[k] and dir[k] drive the steering cells of bit k in dac_drive, which both sides share, and
 # cm[8] and dir[8] those of the P side's CL. The figures (fF, bits 0 to 8, wire estimate of 3 fF
-# included) are the driver_load bench at tt on the schematic, the largest of a rise and a fall
-# with the other input high or low.
+# included) are the driver_load bench at tt on the schematic of commit 653130c, the largest of a
+# rise and a fall with the other input high or low.
 set cm_input_ff {6.735 6.736 6.737 6.738 9.700 15.621 27.465 51.136 6.734}
 set dir_input_ff {10.323 10.323 10.322 10.322 10.322 10.322 10.322 13.194 10.323}
 for {set k 0} {$k < 9} {incr k} {
