@@ -43,11 +43,11 @@ Summary
    * - temperature
      - -40 to 85 C
    * - SNDR at 490 kHz, slow corner with mismatch (model)
-     - 59.17 dB worst of ten samples (60.31 dB median)
+     - 60.57 dB worst of ten samples
    * - DNL, every corner with mismatch (model)
-     - 0.67 LSB worst, no missing codes
+     - 0.42 LSB worst, no missing codes
    * - power at typical and 1 MS/s
-     - 41.7 uW
+     - 20.4 uW
    * - process
      - IHP SG13G2, sg13_lv devices, cap_cmim capacitors, sg13g2_stdcell logic
 
@@ -196,8 +196,8 @@ Bit timing sized for settling at slow
    The settle delay from ready to the next comparison is an RC stage,
    sized at ss, 1.08 V, -40 C, where the Vcm gates have the least overdrive.
    At slow the MSB transition on the extracted arrays with their drivers is
-   within 0.5 LSB after 4.5 ns and 0.0062 LSB at the next comparison,
-   27.7 ns after ready (``settle``, figure below). With the settle timer's
+   within 0.5 LSB 4.8 ns after the logic's cm edge and 0.0073 LSB at the next
+   comparison, 27.7 ns after ready (``settle``, figure below). With the settle timer's
    resistor at half length the MSB still settles to 0.014 LSB at slow (one
    run on the schematic, recorded in the design notes).
 
@@ -226,8 +226,9 @@ Results
 
 Every figure below comes from one whole ``signoff run`` of
 ``signoff/lentriadc.toml``, made by ``.ci/run`` on a clean clone of commit
-edc22b3, in which every binding row of the specification was met and the
-comparator offset goal and the 59 dB goal at tt were missed. "Extracted array"
+32f4d49 pinned to two cores, in which every binding row of the specification
+and the 59 dB goal at tt were met and the comparator offset goal was
+missed. "Extracted array"
 is a transistor-level run of the whole converter in which the DAC unit
 arrays are Magic's extraction of the drawn layout, capacitance only, and the
 other blocks are schematics with junction areas and estimated wire loads.
@@ -246,39 +247,39 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - Limit
      - Source
    * - SNDR, 489.99 kHz at -0.5 dBFS (dB)
-     - 58.99
-     - 59.13
-     - 58.50
+     - 60.31
+     - 60.57
+     - 59.82
      - 56 at slow (59 at tt, goal)
      - model
    * - SNDR, 489.99 kHz at 1.0 V peak, 2 Vpp (dB)
-     - 53.41
-     - 55.66
-     - 51.04
+     - 53.62
+     - 55.99
+     - 51.14
      -
      - model
    * - SFDR (dB)
-     - 67.3
-     - 66.7
-     - 66.4
+     - 74.0
+     - 72.9
+     - 70.6
      -
      - model
    * - ENOB
-     - 9.51
-     - 9.53
-     - 9.42
+     - 9.73
+     - 9.77
+     - 9.65
      -
      - model
    * - worst DNL (LSB)
-     - 0.83
      - 0.42
-     - 0.58
+     - 0.42
+     - 0.42
      - 0.9
      - model
    * - worst INL, end-point (LSB)
-     - 0.71
-     - 0.67
-     - 0.92
+     - 0.48
+     - 0.54
+     - 0.86
      -
      - model
    * - missing codes
@@ -288,15 +289,15 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - 0
      - model
    * - full scale less the input-referred comparator offset (V)
-     - 0.9919
+     - 0.9918
      - 0.9942
-     - 0.9892
+     - 0.9891
      -
      - model
    * - 8 DC levels, worst distance from the best-fit line (LSB)
      - 0.0000002
-     - 0.0000000
      - 0.0000002
+     - 0.0000000
      - 1.5 at tt, 3
      - extracted array
    * - model against transistors on the 8 levels (LSB)
@@ -306,21 +307,21 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - 1
      - model, extracted array
    * - model against transistors, top plate at every comparison (LSB)
-     - 0.079
-     - 0.130
-     - 0.086
+     - 0.078
+     - 0.158
+     - 0.087
      - 0.25
      - model, extracted array
    * - differential full scale (V)
-     - 1.0034
-     - 1.0054
+     - 1.0033
+     - 1.0053
      - 1.0007
      - at least 1.0
      - extracted array
    * - gain error before trim (%)
-     - +0.34
+     - +0.33
      - +0.54
-     - +0.07
+     - +0.06
      -
      - extracted array
    * - offset error before trim, without mismatch (LSB)
@@ -337,7 +338,7 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - extracted array
    * - MSB settling error at the next comparison (LSB)
      -
-     - 0.0068
+     - 0.0073
      -
      - 0.5
      - extracted array
@@ -373,7 +374,7 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - schematic
    * - routed logic, worst setup and hold slack over the slow and fast
        Liberty with a 5% derate (ns)
-     - 0.055, 0.189
+     - 0.235, 0.152
      -
      -
      - at least 0
@@ -402,36 +403,35 @@ Power
    * - Part
      - uW
      - Source
-   * - analog blocks from vdd (samplers, drivers, comparator, clock
-       generator, interface buffers), four conversions
-     - 12.34
+   * - analog blocks from vdd (samplers, drivers and their steering,
+       comparator, clock generator, interface buffers), four conversions
+     - 11.50
      - ``power``, extracted array
    * - Vref
-     - 1.76
+     - 1.89
      - ``power``, extracted array
-   * - Vcm, net (0.54 pC delivered and 0.65 pC taken back a conversion)
-     - -0.05
+   * - Vcm, net (0.55 pC delivered and 0.77 pC taken back a conversion)
+     - -0.11
      - ``power``, extracted array
-   * - routed logic (registers 2.96, clock gates 3.33, clock tree 0.01,
-       the rest 1.29)
-     - 7.59
+   * - routed logic (registers 2.92, clock gates 3.31, clock tree 0.01,
+       the rest 0.87)
+     - 7.10
      - ``power``, OpenROAD's report at typical with the activity of a VCD of
        40 conversions at 1 MS/s
    * - total
-     - 21.64
+     - 20.38
      - limit 60
 
 The logic estimate is OpenROAD's figure as reported. It holds about 1.5 uW
 of the Liberty's default internal-power groups, which the timer adds beside
 the conditional groups of the same pins (design notes, conversion control
-clocked by its steps). The cm and dir loads of the flow are the drivers'
-input charge, an upper bound, since each line first passes an interface
-buffer of about 3 fF. An outside Vcm source must both source and sink
-current.
+clocked by its steps). The cm and dir loads of the flow are the input charge
+of the steering cells that each line drives. An outside Vcm source must both
+source and sink current.
 
-The Walden figure of merit P / (2\ :sup:`ENOB` f\ :sub:`s`) is 29.7 fJ per
+The Walden figure of merit P / (2\ :sup:`ENOB` f\ :sub:`s`) is 24.1 fJ per
 conversion step at tt, with the total power and the lowest ENOB of the ten
-typical samples (9.51).
+typical samples (9.73).
 
 Figures
 -------
