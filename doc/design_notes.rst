@@ -1208,11 +1208,13 @@ Outer ring held by C6 and C7 alone
 DAC ratios under mismatch
 -------------------------
 
-The ``dac_ratio`` bench measures the weight of every bit pair on ``adc_core``
-with the kit's mismatch on every ``cap_cmim`` unit and MOS. The arrays and
-their drivers are loaded as in the converter, by the samplers,
-``track_select``, the comparator (held in reset by eoc), the clock generator
-and the reference decoupling, so Cp is the converter's own. After a bootstrapped track of both inputs at Vcm, each
+The ``dac_ratio`` bench measures the weight of every bit pair with the kit's
+mismatch on every ``cap_cmim`` unit and MOS. It holds the parts of
+``adc_core`` that a step moves, in the same order with the arrays first, so
+the arrays draw the same mismatch as in every other deck: the arrays,
+``dac_drive``, the samplers with their clock path, ``track_select``, the
+top-plate route, the comparator held in reset with its clock tied low and
+the reference decoupling, so Cp is the converter's own. After a bootstrapped track of both inputs at Vcm, each
 pair leaves Vcm alone, C7 first and CL last, for 30 ns with dir low (P side
 to Vref, N side to ground), 30 ns with dir high and 30 ns back at Vcm. Both
 top plates are read 1 ns before each change. The differential step of an

@@ -39,7 +39,8 @@ OpenROAD flow to sg13g2_stdcell (`flow/`). The datasheet is
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/lentriadc.toml`
-made by `.ci/run` on a clean clone of commit edc22b3. The Source column says
+made by `.ci/run` on a clean clone of commit 32f4d49, pinned to two cores.
+The Source column says
 where each figure comes from. "Extracted array" is a transistor-level run in
 which the DAC unit arrays are Magic's extraction of the drawn layout,
 capacitance only, and every other block is a schematic (transistors, with
@@ -52,32 +53,33 @@ corner that the row does not run.
 
 | Figure | tt | slow | fast | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| worst distance from the best-fit line, 8 levels (LSB) | 0.0000002 | 0.0000000 | 0.0000002 | 1.5 at tt, 3 at every corner | levels | extracted array |
+| worst distance from the best-fit line, 8 levels (LSB) | 0.0000002 | 0.0000002 | 0.0000000 | 1.5 at tt, 3 at every corner | levels | extracted array |
 | first conversion after reset, level for code 1016 | 1016 | 1016 | 1016 |  | levels | extracted array |
 | model against transistors on the 8 levels (LSB) | 0 | 0 | 0 | 1 | levels | model and extracted array |
-| model against transistors, top plate at every comparison (LSB) | 0.079 | 0.130 | 0.086 | 0.25 | levels | model and extracted array |
-| differential full scale (V) | 1.0034 | 1.0054 | 1.0007 | at least 1.0 (2 Vpp) | levels | extracted array |
-| gain error before trim (%) | +0.34 | +0.54 | +0.07 | reported | levels | extracted array |
+| model against transistors, top plate at every comparison (LSB) | 0.078 | 0.158 | 0.087 | 0.25 | levels | model and extracted array |
+| differential full scale (V) | 1.0033 | 1.0053 | 1.0007 | at least 1.0 (2 Vpp) | levels | extracted array |
+| gain error before trim (%) | +0.33 | +0.54 | +0.06 | reported | levels | extracted array |
 | offset error before trim (LSB) | 0.000 | 0.000 | 0.000 | reported | levels | extracted array |
 | top-plate gain a = Carray/(Carray + Cp) | 0.973 | 0.975 | 0.970 | reported, 0.97 budgeted | levels | extracted array |
 | top-plate parasitic Cp against the array, 1/a - 1 (%) | 2.77 | 2.55 | 3.06 | reported, 3 budgeted | levels | extracted array |
 | held-signal gain, with C3 tracking | 0.970 | 0.970 | 0.970 |  | levels | extracted array |
 | time from eoc to the next sampling edge (ns) | 536 | 459 | 581 | at least 50 | levels | extracted array |
 | comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels | extracted array |
-| SNDR, 490 kHz at -0.5 dBFS (dB) | 58.99 | 59.13 | 58.50 | 56 at slow, 59 at tt (stretch) | model | model |
-| SNDR, 490 kHz at 1.0 V peak, 2 Vpp (dB) | 53.41 | 55.66 | 51.04 | reported | model | model |
-| full scale less the input-referred comparator offset (V) | 0.9919 | 0.9942 | 0.9892 | reported | model | model |
-| SFDR (dB) | 67.3 | 66.7 | 66.4 |  | model | model |
-| ENOB | 9.51 | 9.53 | 9.42 |  | model | model |
-| worst DNL (LSB) | 0.83 | 0.42 | 0.58 | 0.9 | model | model |
-| worst INL, end-point (LSB) | 0.71 | 0.67 | 0.92 |  | model | model |
+| SNDR, 490 kHz at -0.5 dBFS (dB) | 60.31 | 60.57 | 59.82 | 56 at slow, 59 at tt (stretch) | model | model |
+| SNDR, 490 kHz at 1.0 V peak, 2 Vpp (dB) | 53.62 | 55.99 | 51.14 | reported | model | model |
+| full scale less the input-referred comparator offset (V) | 0.9918 | 0.9942 | 0.9891 | reported | model | model |
+| SNDR at slow without mismatch, the planted sampler fault's row (dB) |  | 60.96 |  | 56 | model | model |
+| SFDR (dB) | 74.0 | 72.9 | 70.6 |  | model | model |
+| ENOB | 9.73 | 9.77 | 9.65 |  | model | model |
+| worst DNL (LSB) | 0.42 | 0.42 | 0.42 | 0.9 | model | model |
+| worst INL, end-point (LSB) | 0.48 | 0.54 | 0.86 |  | model | model |
 | missing codes | 0 | 0 | 0 | 0 | model | model |
-| MSB settling error at the next comparison (LSB) |  | 0.0068 |  | 0.5 at slow | settle | extracted array |
+| MSB settling error at the next comparison (LSB) |  | 0.0073 |  | 0.5 at slow | settle | extracted array |
 | mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple | extracted array |
 | code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 1 | 0 | 2 | bounce | extracted array |
 | DNL from the measured bit weights, worst of 30 mismatch samples (LSB) | 0.41 |  |  | 0.9 | dac_ratio | extracted array |
-| power at 1 MS/s, total (uW) | 21.64 |  |  | 60 | power | see below |
-| routed logic's power at 1 MS/s (uW) | 7.59 |  |  | 8 | power | routed logic |
+| power at 1 MS/s, total (uW) | 20.38 |  |  | 60 | power | see below |
+| routed logic's power at 1 MS/s (uW) | 7.10 |  |  | 8 | power | routed logic |
 | sampler on-resistance, 0 to 1.0 V (ohm) | 113 | 168 | 98 | 200 at slow | sampler | schematic |
 | sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.00043 | 0.1 | sampler | schematic |
 | sampler differential hold pedestal spread (LSB) | 0.091 | 0.255 | 0.077 | 1 | sampler | schematic |
@@ -98,30 +100,31 @@ corner that the row does not run.
 | C3 input gate on after the vcm gate opens (ns) | 0.09 | 0.06 | 0.10 | at least 0 | track_select | schematic |
 | C3 back within 1 mV of Vcm after clks falls (ns) | 1.24 | 4.97 | 0.89 | 20 | track_select | schematic |
 | logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic | RTL |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | 0.055 | | | at least 0 | flow | routed logic |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | 0.189 | | | at least 0 | flow | routed logic |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | 0.235 | | | at least 0 | flow | routed logic |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | 0.152 | | | at least 0 | flow | routed logic |
 | routing violations | 0 | | | 0 | flow | routed logic |
-| cells, cell area (um2) | 97, 2072 | | | | flow | routed logic |
+| cells, cell area (um2) | 87, 1981 | | | | flow | routed logic |
 
 The eight levels sit at the mid-codes 8 to 1016 of the full scale that the
 same run measures, so a converter without errors gives a distance of zero.
 Every code came out at its target at every corner, the first conversion
 after reset included, and the model gave the same eight codes and the same
-differential top-plate voltage at every comparison within 0.13 LSB. The
+differential top-plate voltage at every comparison within 0.16 LSB. The
 comparator has no mismatch in these runs, so the offset error is zero. With
 the C7 drivers at the C0 width (the planted fault) the MSB settling error at
-slow is 52.6 LSB in the same run, with the sampler's boost capacitor at a
-tenth of its size the model's SNDR at slow falls to 28.4 to 29.6 dB over its
-ten samples, and with dir inverted for one bit the logic bench counts 992
+slow is @C7@ LSB in the same run, with the sampler's boost capacitor at a
+tenth of its size the model's SNDR at the plain slow corner falls to
+@BOOT@ dB, and with dir inverted for one bit the logic bench counts @DIR@
 failures.
 
 The 2 Vpp rows show what the comparator offset costs before a calibration
 exists. Its worst samples (-11.4 mV) move the transfer by about 6 LSB, so
 the full scale left at the clipping end is 0.989 V at fast, and a 1.0 V peak
-sine clips there at 51.0 dB. The worst DNL at tt, 0.83 LSB in sample 3 at
-code 255, is closer to the 0.9 limit than before (0.58), with the whole
-comparator noise estimate now in the model, and the 59 dB goal at tt is
-missed by 0.01 dB in that sample.
+sine clips there at 51.1 dB. Each bit now holds its share of the array's
+outer ring, so the extracted array's DNL without mismatch is @PLAIN@ LSB at
+tt (0.26 before), the model's worst DNL is 0.42 LSB at every corner (0.83
+at tt before), which is the histogram's count of 5 hits against 12, and
+every typical sample meets the 59 dB goal (60.31 dB the lowest).
 
 Cp is everything on one top plate besides the 256 units: the extracted
 array's own 26.0 fF (1.27% of the array at tt, from
@@ -135,24 +138,25 @@ fast.
 
 | Power at tt and 1 MS/s | uW | Source |
 |---|---|---|
-| analog blocks from vdd, four conversions | 12.34 | power, extracted array |
-| Vref | 1.76 | power, extracted array |
-| Vcm, net | -0.05 | power, extracted array |
-| routed logic, OpenROAD at typical with the activity of a VCD at 1 MS/s | 7.59 | power, routed logic |
-| total | 21.64 | against 60 |
+| analog blocks from vdd, four conversions | 11.50 | power, extracted array |
+| Vref | 1.89 | power, extracted array |
+| Vcm, net | -0.11 | power, extracted array |
+| routed logic, OpenROAD at typical with the activity of a VCD at 1 MS/s | 7.10 | power, routed logic |
+| total | 20.38 | against 60 |
 
-The routed logic's 7.59 uW are 2.96 uW in its registers, 3.33 uW in its
-clock gates, 0.01 uW of clock tree and 1.29 uW in the rest (OpenROAD's
-figures of the same run), against 27.86 uW for the control that clocked
-every register on every ready edge. The Vcm source delivers 0.54 pC and
-takes back 0.65 pC in a conversion, so it must both source and sink current,
-and it absorbs 0.1 uA on average. The Walden figure
-P / (2^ENOB f<sub>s</sub>) is 29.7 fJ per conversion step at tt, from the
-total above and the lowest ENOB of the ten typical samples (9.51).
+The routed logic's 7.10 uW are 2.92 uW in its registers, 3.31 uW in its
+clock gates, 0.01 uW of clock tree and 0.87 uW in the rest (OpenROAD's
+figures of the same run). The cm and dir lines now drive the shared steering
+cells directly, and their loads in the flow are those cells' input charge.
+The Vcm source delivers 0.55 pC and takes back 0.77 pC in a conversion, so
+it must both source and sink current, and it absorbs 0.2 uA on average. The
+Walden figure P / (2^ENOB f<sub>s</sub>) is 24.1 fJ per conversion step at
+tt, from the total above and the lowest ENOB of the ten typical samples
+(9.73).
 
 The model takes its parameters from block decks that it runs at its own
 corner and mismatch sample: the top-plate step of every DAC element on both
-extracted arrays with their drivers, sampler and comparator attached (bit
+extracted arrays with their drivers and samplers and the comparator in reset (bit
 weights, top-plate gain and the settling residue), the comparator's offset
 and its input-referred noise estimated from `.noise` (ngspice's devices are
 silent in a transient, so the model draws that noise from a seeded
@@ -167,15 +171,17 @@ a code. The datasheet (`doc/datasheet.rst`) has its spectrum, DNL and INL.
 The comparator offset sigma of 4.07 mV misses the stretch row of 1 LSB and
 shows as offset error only. The row is the offset before trim, which a
 foreground calibration does not change, so its route is a larger input pair,
-hold pair and latch (see `signoff/pending`). The CPU time of `.ci/run` is
-over its 120 minutes, and `signoff/pending` lists every figure that is not
-met.
+hold pair and latch (see `signoff/pending`). The same `.ci/run`, pinned to
+two cores, printed @CPU@ CPU minutes in @WALL@, over its goal of 120 and
+over the 150 that the converter's present benches are allowed, and
+`signoff/pending` lists every figure that is not met.
 
 ## Layout
 
 `layout/dac_unit_array.py` draws one side's array with gdstk into
 `build/gds/dac_unit_array.gds`: 16 x 16 `cap_cmim` units of 2.2 x 2.2 um in
-common-centroid order with a ring of dummies, bottom plates on one Metal3
+common-centroid order with a ring of dummies, each bit holding its share of
+the outer ring beside the dummies, bottom plates on one Metal3
 strip per bit under a vss Metal4 shield, and top plates joined on TopMetal2.
 It writes its placement map too, and `layout/dac_unit_array.map` is the
 committed copy. `make layout` draws the array and runs `layout/rules.py`, the
@@ -189,10 +195,10 @@ capacitance only. The drawing is in `doc/figures/dac_unit_array.png`.
 |---|---|---|---|---|---|
 | top-plate capacitance to vss (fF) | 26.0 | 26.0 | 26.0 | | dac_array |
 | the same, share of the array (%) | 1.27 | 1.17 | 1.40 | 1.5 | dac_array |
-| C7/C0 | 127.62 | | | | dac_array |
+| C7/C0 | 127.61 | | | | dac_array |
 
 These come from `signoff run signoff/dac_unit_array.toml` in the same
-`.ci/run` of commit a5c62c8, which passed DRC and LVS and caught the planted
+`.ci/run` of commit 32f4d49, which passed DRC and LVS and caught the planted
 layout fault (one C5 unit's bottom plate on the C4 strip) in LVS.
 
 ## Interface
