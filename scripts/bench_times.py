@@ -20,8 +20,14 @@ def run_span(folder):
 
 
 def run_folders(root):
-    """Every folder that holds a command line of signoff's (NAME.log.cmd), so one run each."""
-    return sorted({path.parent for path in root.rglob("*.log.cmd")})
+    """Every folder that holds a command line of signoff's (NAME.log.cmd) and no run below it.
+
+    A planted fault's folder holds the command that runs it and the run folders of its copy,
+    so its own span would count its runs twice.
+    """
+    found = {path.parent for path in root.rglob("*.log.cmd")}
+    return sorted(folder for folder in found
+                  if not any(other != folder and folder in other.parents for other in found))
 
 
 def bench_times(root):

@@ -36,3 +36,11 @@ def test_lone_file_fails(tmp_path):
     (folder / "run.log.cmd").write_text("x")
     with pytest.raises(bench_times.TimesError):
         bench_times.bench_times(tmp_path)
+
+
+def test_fault_folder_not_counted_twice(tmp_path):
+    run_folder(tmp_path / "faults" / "slip", 100, 500)
+    run_folder(tmp_path / "faults" / "slip" / "run" / "spec" / "settle" / "slow", 150, 450)
+    times = bench_times.bench_times(tmp_path)
+    assert "faults" not in times
+    assert times["faults/slip/run/spec/settle"] == (1, pytest.approx(300))
