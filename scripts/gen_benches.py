@@ -24,7 +24,7 @@ def bounce():
     """Ground bounce near code 960, where 240 P-side units and 15 N-side units sit at the low level."""
     level = linearity.mid_code_levels(1.0, BOUNCE_FULL_SCALE, (960,))[0]
     text = harness.deck("ground bounce near code 960", [level] * (CONVERSIONS + 1), "$ROOT",
-                        bounce=True)
+                        bounce=True, paced=False)
     return text.replace("\n", "\n" + NOTE, 1)
 
 
