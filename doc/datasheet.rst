@@ -351,7 +351,7 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
    * - code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB)
      - 0
      - 1
-     - 0
+     - 1
      - 2
      - extracted array
    * - comparator offset sigma, 30 samples (mV)

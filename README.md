@@ -39,8 +39,7 @@ OpenROAD flow to sg13g2_stdcell (`flow/`). The datasheet is
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/lentriadc.toml`
-made by `.ci/run` on a clean clone of commit 32f4d49, pinned to two cores.
-The Source column says
+made by `.ci/run` on a clean clone of commit 7c335a0. The Source column says
 where each figure comes from. "Extracted array" is a transistor-level run in
 which the DAC unit arrays are Magic's extraction of the drawn layout,
 capacitance only, and every other block is a schematic (transistors, with
@@ -76,8 +75,9 @@ corner that the row does not run.
 | missing codes | 0 | 0 | 0 | 0 | model | model |
 | MSB settling error at the next comparison (LSB) |  | 0.0073 |  | 0.5 at slow | settle | extracted array |
 | mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple | extracted array |
-| code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 1 | 0 | 2 | bounce | extracted array |
-| DNL from the measured bit weights, worst of 30 mismatch samples (LSB) | 0.41 |  |  | 0.9 | dac_ratio | extracted array |
+| code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 1 | 1 | 2 | bounce | extracted array |
+| DNL from the measured bit weights, without mismatch (LSB) | 0.038 |  |  | 0.05 | dac_ratio | extracted array |
+| DNL from the measured bit weights, worst of 30 mismatch samples (LSB) | 0.24 |  |  | 0.9 | dac_ratio | extracted array |
 | power at 1 MS/s, total (uW) | 20.38 |  |  | 60 | power | see below |
 | routed logic's power at 1 MS/s (uW) | 7.10 |  |  | 8 | power | routed logic |
 | sampler on-resistance, 0 to 1.0 V (ohm) | 113 | 168 | 98 | 200 at slow | sampler | schematic |
@@ -112,16 +112,16 @@ after reset included, and the model gave the same eight codes and the same
 differential top-plate voltage at every comparison within 0.16 LSB. The
 comparator has no mismatch in these runs, so the offset error is zero. With
 the C7 drivers at the C0 width (the planted fault) the MSB settling error at
-slow is @C7@ LSB in the same run, with the sampler's boost capacitor at a
+slow is 51.5 LSB in the same run, with the sampler's boost capacitor at a
 tenth of its size the model's SNDR at the plain slow corner falls to
-@BOOT@ dB, and with dir inverted for one bit the logic bench counts @DIR@
+29.1 dB, and with dir inverted for one bit the logic bench counts 992
 failures.
 
 The 2 Vpp rows show what the comparator offset costs before a calibration
 exists. Its worst samples (-11.4 mV) move the transfer by about 6 LSB, so
 the full scale left at the clipping end is 0.989 V at fast, and a 1.0 V peak
 sine clips there at 51.1 dB. Each bit now holds its share of the array's
-outer ring, so the extracted array's DNL without mismatch is @PLAIN@ LSB at
+outer ring, so the extracted array's DNL without mismatch is 0.038 LSB at
 tt (0.26 before), the model's worst DNL is 0.42 LSB at every corner (0.83
 at tt before), which is the histogram's count of 5 hits against 12, and
 every typical sample meets the 59 dB goal (60.31 dB the lowest).
@@ -171,10 +171,10 @@ a code. The datasheet (`doc/datasheet.rst`) has its spectrum, DNL and INL.
 The comparator offset sigma of 4.07 mV misses the stretch row of 1 LSB and
 shows as offset error only. The row is the offset before trim, which a
 foreground calibration does not change, so its route is a larger input pair,
-hold pair and latch (see `signoff/pending`). The same `.ci/run`, pinned to
-two cores, printed @CPU@ CPU minutes in @WALL@, over its goal of 120 and
-over the 150 that the converter's present benches are allowed, and
-`signoff/pending` lists every figure that is not met.
+hold pair and latch (see `signoff/pending`). The CPU time of `.ci/run` is
+over its goal of 120 minutes and over the 150 that the converter's present
+benches are allowed (the design notes give the run on two cores, bench by
+bench), and `signoff/pending` lists every figure that is not met.
 
 ## Layout
 
