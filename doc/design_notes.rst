@@ -621,6 +621,80 @@ run from -11.4 to 6.5 mV. Under mismatch the noise bench's estimate reaches
 0.151 LSB of the model's LSB in fast sample 10, against 0.128 LSB on the
 plain fast corner.
 
+CI on two cores
+   ``.ci/run`` of commit 32f4d49 on a clean clone in a scratch folder, pinned
+   to two cores (``taskset -c 0,1 bash .ci/run`` with CI=true and a copy of
+   the shared folder beside it), took 1 h 43 min of wall time and printed
+   200.7 CPU minutes. It failed on one run, ``bounce`` at tt, which stopped
+   after 2 of its 13 minutes (above, under Simulation time of the
+   whole-converter decks), so a whole run of that commit would print about
+   215 CPU minutes on this machine, against the targets of 150 CPU minutes
+   and 90 minutes. The same run of 69fb856 took 1 h 52 min 34 s and printed
+   213.6 CPU minutes on an earlier day, on a machine that ran faster: on this
+   one the old ripple deck at tt took 967 CPU seconds (one run of 69fb856 on
+   a third core beside the run above) against 747 for the present deck in
+   the run above, and the block runs under Shared steering cells came out 27
+   to 39% shorter than the old decks on the same machine. The targets are
+   missed, and the figures stand in ``signoff/pending``.
+
+   The table gives the CPU minutes of each bench. Before are the run folders
+   of the clean-clone run of 69fb856 as the design review read them (with
+   post-processing). After are the spans of the run folders of the two-core
+   run above, from the first to the last file of each
+   (``scripts/bench_times.py``, which ``.ci/run`` prints), each a run's CPU
+   time while it has a core to itself.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Before (min)
+        - After (min)
+      * - ``levels``, three corners, each with a model run
+        - 3
+        - about 37
+        - 38.4
+      * - ``ripple``
+        - 3
+        - about 37
+        - 38.4
+      * - ``bounce``
+        - 3
+        - about 37
+        - 29.2, tt stopped after 2.1
+      * - ``power``, with the flow and the logic's power
+        - 1
+        - 8
+        - 7.9
+      * - ``model``, 30 samples and the plain slow corner
+        - 31
+        - 38 (30 runs)
+        - 39.8
+      * - ``dac_ratio``, 30 samples and the plain tt corner
+        - 31
+        - 24 (30 runs)
+        - 18.9
+      * - planted faults (``settle`` at slow, the model, the logic bench)
+        - 3
+        - 27, the bootstrap fault 20 of it
+        - 6.0
+      * - block benches, ``settle``, ``flow`` and the logic bench
+        - 57
+        - 15
+        - 20.0
+      * - all run folders
+        - 132
+        - 224
+        - 198.7
+
+   A ``levels`` run at tt spent 75 s in its gain deck, 10.4 min in its eight
+   conversions and 57 s in its model run. A model run took 66 to 90 s, of
+   which the DAC step deck about 32 s, and a ``dac_ratio`` run about 37 s.
+   The whole-converter transients are still 60% of the run, and at the
+   present device count and tolerance the run cannot reach 150 CPU minutes
+   on this machine by these cuts alone.
+
 Simulation
 ----------
 
@@ -854,6 +928,17 @@ Power and levels decks kept their 0.5 ns steps
    each on that run's netlist), so ``levels`` keeps the plain limit, which
    every earlier clean-clone run used. ``ripple`` and ``bounce`` finished
    paced at every corner in that run.
+
+Bounce deck stopped paced at tt with the shared steering
+   In the two-core clean-clone run of 32f4d49, with the shared steering
+   cells, the paced ``bounce`` deck at tt stopped with "timestep too small" on
+   ``ref_feed`` at 1.321 us, inside the second conversion, while ``ripple``
+   finished paced at every corner. ``bounce`` now keeps the plain 0.5 ns
+   limit, as ``levels`` does. On that netlist it finished at tt, slow and
+   fast with spreads of 0, 1 and 1 LSB (codes 965, 964 to 965 and 966 to
+   967), in 901, 925 and 878 CPU seconds against about 780 paced at slow and
+   fast, and the pacing sines at 150 MHz also finished at tt (926 s, spread
+   0). The plain limit keeps ``ripple``'s decks as they were.
 
 Model run cut where its records stayed the same
    The model's DAC summed its steps on every control edge, about 26 times a
@@ -1321,6 +1406,42 @@ Ratio deck twice as slow as it needed to be
    10 ns while the plates are still read on the 1 ns grid. One sample at tt
    (seed 1, extracted array) then made 3,485 points in 39 CPU seconds
    instead of 4,193 in 50, and every step moved by at most 1 uV.
+
+
+Mismatch redrawn with the arrays first
+   Once the arrays came first in every netlist that holds them, every
+   mismatch draw of the arrays, the drivers and the blocks after them
+   changed, and the ring placement changed the arrays' own coupling in the
+   same commit range, so the two effects are not told apart here. The
+   comparator's own decks do not hold the arrays, and its 30 samples kept
+   their sigma of 4.07 mV. Before are the clean-clone run of edc22b3, after
+   the two-core clean-clone run of 32f4d49 (model figures worst of ten
+   samples at tt, slow and fast):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - before
+        - after
+      * - ``dac_ratio`` DNL without mismatch at tt (LSB)
+        - 0.259
+        - 0.038
+      * - ``dac_ratio`` DNL, worst of 30 samples (LSB)
+        - 0.41
+        - 0.24 (sample 23)
+      * - model DNL (LSB)
+        - 0.83, 0.42, 0.58
+        - 0.42, 0.42, 0.42
+      * - model SNDR at -0.5 dBFS (dB)
+        - 58.99, 59.13, 58.50
+        - 60.31, 60.57, 59.82
+      * - model INL (LSB)
+        - 0.71, 0.67, 0.92
+        - 0.48, 0.54, 0.86
+
+   The model's DNL of 0.42 LSB is the ramp histogram's count of 5 hits
+   against 12 at its widest code, and 0.33 LSB (4 hits) in most samples.
 
 Mismatch run of the whole converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
