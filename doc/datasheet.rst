@@ -439,7 +439,7 @@ Figures
 .. figure:: figures/spectrum_slow.png
 
    Spectrum of a 489.99 kHz sine at -0.5 dBFS, 4096 samples, model at slow,
-   mismatch sample 1 (``make figures`` on commit bfcb348, extracted
+   mismatch sample 1 (``make figures`` on commit 68829a4, extracted
    array).
 
 .. figure:: figures/linearity_slow.png
