@@ -635,7 +635,13 @@ CI on two cores
    a third core beside the run above) against 747 for the present deck in
    the run above, and the block runs under Shared steering cells came out 27
    to 39% shorter than the old decks on the same machine. The targets are
-   missed, and the figures stand in ``signoff/pending``.
+   missed, and the figures stand in ``signoff/pending``. With the bounce
+   deck's plain step, ``.ci/run`` of commit 7c335a0 on a clean clone on all
+   eight cores passed whole with SIGNOFF PASS on every configuration in
+   48 min 25 s and printed 282.2 CPU minutes, with every figure of the
+   two-core run the same and ground bounce at tt 0 LSB. That run shared the
+   machine with a ``make figures`` run for about 25 minutes, and eight jobs
+   at once lengthen each run, so its CPU total is not the two-core figure.
 
    The table gives the CPU minutes of each bench. Before are the run folders
    of the clean-clone run of 69fb856 as the design review read them (with
