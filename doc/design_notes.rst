@@ -1053,7 +1053,9 @@ Planted faults on short runs
    56 dB limit on the model at the plain slow corner, which runs once. With
    the fault the plain slow model gave 29.16 dB (148 CPU seconds, commit
    69fb856 with the patch applied), against 28.4 to 29.6 dB over the ten
-   samples before. The row costs one model run of the spec check.
+   samples before. The row costs one model run of the spec check, 90 CPU
+   seconds in the two-core run of 32f4d49, and the row ``dac_ratio_plain``
+   one ``dac_ratio`` run at tt, 37 CPU seconds in the same run.
 
 Bottom-plate drivers
 --------------------
