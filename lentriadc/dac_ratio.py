@@ -5,12 +5,11 @@ between codes 1 and 1022, so the weights add up to 511 and the top-plate gain dr
 """
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .run import figure
+from .run import SimulationError, bench_deck, environment, figure, ngspice
 
 # in the order in which the conversion switches them, after decisions 1 to 9
 ELEMENTS = ("c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "cl")
@@ -141,11 +140,13 @@ def dnl(up, down):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    if not log.exists():
-        raise RatioError(f"{log} is missing")
-    found = weights(read_steps(log.read_text(errors="replace")))
+    # the model runs the same deck at its own corners and samples, and where one of them has
+    # already run it at this corner and seed, its log is taken
+    setting = environment()
+    root = Path.cwd()
+    deck = bench_deck(root / "benches" / "dac_ratio.sp", root, [setting["header"], setting["netlist"]])
+    log = ngspice(deck, setting["dir"], "run", shared=True)
+    found = weights(read_steps(log))
     errors, worst_code = dnl(found.up, found.down)
     carry = max(abs(errors[code - 1]) for code in (CODES // 2 - 1, CODES // 2))
     weight_errors = [abs(weight - ideal) for weight, ideal in zip(found.mean, IDEAL_WEIGHTS)]
@@ -170,6 +171,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except RatioError as error:
+    except (RatioError, SimulationError) as error:
         sys.stderr.write(f"dac_ratio: {error}\n")
         sys.exit(1)

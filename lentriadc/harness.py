@@ -22,16 +22,19 @@ PROBES = {
 }
 
 
+# each source's inductance sits next to the source and its resistance next to the chip. With the
+# inductance between a resistor and the chip, a levels run stopped with "timestep too small" on the
+# node between them, where a comparator clock edge began after a quiet stretch
 REFERENCES = [
     "vrefsource ref_source 0 {vref}",
-    "rref ref_source ref_feed 20",
-    "lref ref_feed vref 1n",
+    "lref ref_source ref_feed 1n",
+    "rref ref_feed vref 20",
     "vcmsource cm_source 0 {vcm}",
-    "rcm cm_source cm_feed 20",
-    "lcm cm_feed vcm 1n",
+    "lcm cm_source cm_feed 1n",
+    "rcm cm_feed vcm 20",
     "vrefgndsource refgnd_source 0 0",
-    "rrefgnd refgnd_source refgnd_feed 20",
-    "lrefgnd refgnd_feed refgnd 1n",
+    "lrefgnd refgnd_source refgnd_feed 1n",
+    "rrefgnd refgnd_feed refgnd 20",
 ]
 
 # the supply rises from zero, so every capacitor, the boost capacitors too, starts uncharged
@@ -110,7 +113,7 @@ def square_ripple(stop, amplitude=0.03, frequency=8e6, edge=1e-9, phase_steps=8)
 
 
 def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="waves.txt",
-         measures="", control="", logic_delay=500e-12, paced=True):
+         measures="", control="", logic_delay=500e-12, paced=True, quiet_step=QUIET_STEP):
     """Text of a whole-converter deck converting one level per period.
 
     With ripple the square wave rides on vdd; with bounce it moves the chip's vss against the
@@ -171,7 +174,7 @@ def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="w
         ".ic v(xadc.xcore.top_p)={vcm} v(xadc.xcore.top_n)={vcm}",
     ]
     if paced:
-        lines += [*pacing(), f".tran 1n {stop:.6g} 0 {QUIET_STEP:.3g}"]
+        lines += [*pacing(), f".tran 1n {stop:.6g} 0 {quiet_step:.3g}"]
     else:
         lines += [
             "* steps are held to 0.5 ns, since with the usual truncation tolerance and 1 ns steps ripple at fast",

@@ -39,7 +39,8 @@ def gain_deck(root, includes):
         "xcore vinp vinn vref vcm refgnd clks 0 eoc " + " ".join("control" for _ in bits) + " "
         + " ".join("direction" for _ in bits) + " ready decision vdd 0 adc_core",
         ".option method=gear reltol=1e-4 noopiter rshunt=1e12",
-        ".tran 0.1n 450n",
+        "* the plates are read where they are flat, so steps may grow to 0.5 ns as in the conversions",
+        ".tran 0.1n 450n 0 0.5n",
         ".save v(xcore.top_p) v(xcore.top_n)",
         ".meas tran before_p find v(xcore.top_p) at=295n",
         ".meas tran before_n find v(xcore.top_n) at=295n",

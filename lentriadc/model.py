@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import dac_ratio, histogram, spectrum, waves
 from .records import RecordError, read_codes, read_plates
-from .run import SimulationError, environment, figure, named_value, ngspice
+from .run import SimulationError, bench_deck, environment, figure, named_value, ngspice
 
 SOURCES = ["tb_model.sv", "adc_model.sv", "sampler_model.sv", "dac_model.sv",
            "comparator_model.sv", "clock_model.sv"]
@@ -93,13 +93,6 @@ class Parameters:
         symmetric input clips first, whatever the offset's sign.
         """
         return self.full_scale - abs(self.offset) / self.held_gain
-
-
-def bench_deck(path, root, includes):
-    """A bench deck of the project, with the corner's header and netlist after its title."""
-    lines = Path(path).read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(root)).replace("../spice/", f"{root}/spice/")
-    return "\n".join([lines[0]] + [f".include {item}" for item in includes] + [body, ""])
 
 
 def sampler_deck(root, includes):
@@ -201,30 +194,31 @@ def block_parameters(setting, root, folder):
     includes = [setting["header"], setting["netlist"]]
     benches = root / "benches"
 
-    log = ngspice(array_deck(includes), folder, "array")
+    log = ngspice(array_deck(includes), folder, "array", shared=True)
     c_array = named_value(log, "c_array")
 
-    log = ngspice(bench_deck(benches / "dac_ratio.sp", root, includes), folder, "dac")
+    log = ngspice(bench_deck(benches / "dac_ratio.sp", root, includes), folder, "dac", shared=True)
     try:
         steps = dac_ratio.read_steps(log)
     except dac_ratio.RatioError as error:
         raise SimulationError(f"dac steps: {error}") from None
     residues = read_residues(log)
 
-    log = ngspice(bench_deck(benches / "comparator.sp", root, includes), folder, "comparator")
+    log = ngspice(bench_deck(benches / "comparator.sp", root, includes), folder, "comparator",
+                 shared=True)
     offset = named_value(log, "offset_mv") * 1e-3
 
     log = ngspice(bench_deck(benches / "comparator_noise.sp", root, includes), folder,
-                  "comparator_noise")
+                  "comparator_noise", shared=True)
     noise = named_value(log, "noise_mv") * 1e-3
 
-    log = ngspice(sampler_deck(root, includes), folder, "sampler")
+    log = ngspice(sampler_deck(root, includes), folder, "sampler", shared=True)
     ron = [values[0] for values in level_values(log, "ron at level ", LEVELS)]
     pedestals = level_values(log, "pedestal at level ", LEVELS)
     if any(value <= 0 for value in ron):
         raise SimulationError(f"on-resistance not positive: {ron}")
 
-    log = ngspice(leakage_deck(includes), folder, "leakage")
+    log = ngspice(leakage_deck(includes), folder, "leakage", shared=True)
     leakage = [values[0] for values in level_values(log, "leakage at level ", LEVELS)]
 
     vref, vcm = float(setting["vref"]), float(setting["vcm"])

@@ -13,10 +13,11 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     columns = waves.read_wrdata(folder / "waves.txt", harness.RECORDED)
     count = round(columns["time"][-1] / harness.PERIOD)
+    # the first conversion after power-up counts, as the samplers' boost capacitors charge in reset
     found = waves.conversions(columns, harness.PERIOD, harness.TRACK, count,
-                              harness.THRESHOLD_SHARE * supply)[1:]
+                              harness.THRESHOLD_SHARE * supply)
     if len(found) < 8:
-        raise waves.WavesError(f"only {len(found)} conversions after the first")
+        raise waves.WavesError(f"only {len(found)} conversions")
     missing = [number + 1 for number, item in enumerate(found) if item.code is None]
     if missing:
         raise waves.WavesError(f"no eoc in conversion {missing[0]}")

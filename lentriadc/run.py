@@ -1,10 +1,17 @@
 """Running ngspice on a deck inside a signoff run folder."""
 
+import fcntl
+import hashlib
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+# logs of decks that several benches run alike, under the hash of everything the deck reads
+SHARED_RUNS = Path("build/shared_runs")
 
 
 class SimulationError(RuntimeError):
@@ -24,13 +31,60 @@ def environment():
     return found
 
 
-def ngspice(deck_text, folder, name):
-    """Write the deck, run ngspice in batch mode in folder, and return its log text."""
+def ngspice(deck_text, folder, name, shared=False):
+    """Write the deck, run ngspice in batch mode in folder, and return its log text.
+
+    With shared, a deck whose text and included files match one already run by another bench
+    takes that run's log, which names the folder that ran it.
+    """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+    if not shared:
+        return run_deck(deck, log)
+
+    key = deck_key(deck_text, folder)
+    store = SHARED_RUNS.resolve()
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = store / f"{key}.log"
+        if kept.exists():
+            shutil.copyfile(kept, log)
+            source = (store / f"{key}.source").read_text().strip()
+            (folder / f"{name}.shared").write_text(f"log of the same deck run in {source}\n")
+            return log.read_text()
+        text = run_deck(deck, log)
+        shutil.copyfile(log, kept)
+        (store / f"{key}.source").write_text(f"{folder.resolve()}\n")
+        return text
+
+
+def deck_key(deck_text, folder):
+    """Hash of a deck with every included file in place and comment lines dropped."""
+    digest = hashlib.sha256()
+
+    def add(text, depth, base):
+        for line in text.splitlines():
+            stripped = line.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            match = re.match(r"\.include\s+(\S+)", stripped, re.IGNORECASE)
+            if match and depth < 4:
+                path = base / match.group(1).strip("'\"")
+                if not path.exists():
+                    raise SimulationError(f"included file {path} is missing")
+                add(path.read_text(errors="replace"), depth + 1, path.parent)
+            else:
+                digest.update(stripped.encode() + b"\n")
+
+    add(deck_text, 0, Path(folder).resolve())
+    return digest.hexdigest()
+
+
+def run_deck(deck, log):
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent,
                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     text = log.read_text() if log.exists() else ""
@@ -41,6 +95,13 @@ def ngspice(deck_text, folder, name):
         raise SimulationError(f"ngspice failed on {deck}: " + ("; ".join(failed[:3]) or
                                                               f"exit {result.returncode}"))
     return text
+
+
+def bench_deck(path, root, includes):
+    """A bench deck of the project, with the corner's header and netlist after its title."""
+    lines = Path(path).read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root)).replace("../spice/", f"{root}/spice/")
+    return "\n".join([lines[0]] + [f".include {item}" for item in includes] + [body, ""])
 
 
 def figure(name, value):

@@ -15,7 +15,7 @@ BOUNCE_FULL_SCALE = 1.015
 
 
 def ripple():
-    text = harness.deck("supply ripple at mid-scale", [0.5 * LSB] * (CONVERSIONS + 1), "$ROOT",
+    text = harness.deck("supply ripple at mid-scale", [0.5 * LSB] * CONVERSIONS, "$ROOT",
                         ripple=True)
     return text.replace("\n", "\n" + NOTE, 1)
 
@@ -23,8 +23,9 @@ def ripple():
 def bounce():
     """Ground bounce near code 960, where 240 P-side units and 15 N-side units sit at the low level."""
     level = linearity.mid_code_levels(1.0, BOUNCE_FULL_SCALE, (960,))[0]
-    text = harness.deck("ground bounce near code 960", [level] * (CONVERSIONS + 1), "$ROOT",
-                        bounce=True, paced=False)
+    # with 5 ns steps outside the conversions the deck stopped at tt with "timestep too small"
+    text = harness.deck("ground bounce near code 960", [level] * CONVERSIONS, "$ROOT",
+                        bounce=True, quiet_step=2e-9)
     return text.replace("\n", "\n" + NOTE, 1)
 
 

@@ -1,6 +1,6 @@
 .subckt lentriadc vinp vinn vref vcm refgnd clks reset code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd vss
 
-xcore vinp vinn vref vcm refgnd clks reset_in eoc_logic cm8_logic cm7_logic cm6_logic cm5_logic cm4_logic cm3_logic cm2_logic cm1_logic cm0_logic dir8_logic dir7_logic dir6_logic dir5_logic dir4_logic dir3_logic dir2_logic dir1_logic dir0_logic ready decision vdd vss adc_core
+xcore vinp vinn vref vcm refgnd clks reset_in eoc cm8_logic cm7_logic cm6_logic cm5_logic cm4_logic cm3_logic cm2_logic cm1_logic cm0_logic dir8_logic dir7_logic dir6_logic dir5_logic dir4_logic dir3_logic dir2_logic dir1_logic dir0_logic ready decision vdd vss adc_core
 
 * logic inputs
 xreadybuf ready_in ready vdd vss sg13g2_buf_1
@@ -11,21 +11,12 @@ abridgein [clks_in reset_in ready_in decision_in] [clks_d reset_d ready_d decisi
 
 * conversion control, the RTL through d_cosim
 alogic [clks_d reset_d ready_d decision_d] [cm8_d cm7_d cm6_d cm5_d cm4_d cm3_d cm2_d cm1_d cm0_d dir8_d dir7_d dir6_d dir5_d dir4_d dir3_d dir2_d dir1_d dir0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d] sar_logic_cosim
-abridgeout [cm8_d cm7_d cm6_d cm5_d cm4_d cm3_d cm2_d cm1_d cm0_d dir8_d dir7_d dir6_d dir5_d dir4_d dir3_d dir2_d dir1_d dir0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d] [cm8_logic cm7_logic cm6_logic cm5_logic cm4_logic cm3_logic cm2_logic cm1_logic cm0_logic dir8_logic dir7_logic dir6_logic dir5_logic dir4_logic dir3_logic dir2_logic dir1_logic dir0_logic code9_logic code8_logic code7_logic code6_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic eoc_raw] logic_output
+abridgeout [cm8_d cm7_d cm6_d cm5_d cm4_d cm3_d cm2_d cm1_d cm0_d dir8_d dir7_d dir6_d dir5_d dir4_d dir3_d dir2_d dir1_d dir0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d] [cm8_logic cm7_logic cm6_logic cm5_logic cm4_logic cm3_logic cm2_logic cm1_logic cm0_logic dir8_logic dir7_logic dir6_logic dir5_logic dir4_logic dir3_logic dir2_logic dir1_logic dir0_logic code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc_raw] logic_output
 
 * outputs
-xcodebuf9 code9 code9_logic vdd vss sg13g2_buf_1
-xcodebuf8 code8 code8_logic vdd vss sg13g2_buf_1
-xcodebuf7 code7 code7_logic vdd vss sg13g2_buf_1
-xcodebuf6 code6 code6_logic vdd vss sg13g2_buf_1
-xcodebuf5 code5 code5_logic vdd vss sg13g2_buf_1
-xcodebuf4 code4 code4_logic vdd vss sg13g2_buf_1
-xcodebuf3 code3 code3_logic vdd vss sg13g2_buf_1
-xcodebuf2 code2 code2_logic vdd vss sg13g2_buf_1
-xcodebuf1 code1 code1_logic vdd vss sg13g2_buf_1
-xcodebuf0 code0 code0_logic vdd vss sg13g2_buf_1
-xeocbuf eoc_logic eoc_raw vdd vss sg13g2_buf_2
-xeocout eoc eoc_logic vdd vss sg13g2_buf_1
+* the code and eoc pins are the logic's own outputs, whose drive and power belong to the routed
+* logic, so only eoc's cell into the clock generator is drawn here
+xeocbuf eoc eoc_raw vdd vss sg13g2_buf_2
 
 * bridge delays stand for nothing physical and are kept short; the routed
 * logic's own delay is the d_cosim delay, an estimate until the flow gives one
