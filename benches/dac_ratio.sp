@@ -1,4 +1,4 @@
-dac bit weights, both arrays with their drivers and samplers, the comparator in reset as their load
+dac bit weights, both arrays with their drivers, the switches on the plates and the comparator in reset as their load
 .include $ROOT/spice/dac_drive.spice
 .csparam phase=30e-9
 .csparam first=300e-9
@@ -16,14 +16,15 @@ vrefgndsource refgnd_source 0 0
 rrefgnd refgnd_source refgnd_feed 20
 lrefgnd refgnd_feed refgnd 1n
 
-* both inputs at vcm, held from 250 ns. a first hold from 50 to 100 ns charges the boost
-* capacitors, so the track before 250 ns is bootstrapped
+* both inputs at vcm, held from 250 ns
 vinputp input_p 0 {vcm}
 vinputn input_n 0 {vcm}
 rinputp input_p vinp 50
 rinputn input_n vinn 50
-vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 250n {vdd} 250.1n 0)
-rclock clock_source clks 50
+
+* sampling switch gate, in place of the bootstrap and the sample clock path: vcm + 0.9 vdd in
+* track, as the boost gives at tt, and down in 0.14 ns from 250.19 ns like the sampler's own gate
+vsamplegate sample_gate 0 pwl(0 {vcm+0.9*vdd} 250.19n {vcm+0.9*vdd} 250.33n 0)
 
 * one pair at a time, C7 first and CL last, 90 ns each: vcm, then dir low (P side to vref,
 * N side to ground), then dir high (P side to ground, N side to vref), then vcm again
@@ -55,15 +56,30 @@ xdrive c7_p c6_p c5_p c4_p c3_p c2_p c1_p c0_p cl_p c7_n c6_n c5_n c4_n c3_n c2_
 + cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0 dir8 dir7 dir6 dir5 dir4 dir3 dir2 dir1 dir0
 + vref vcm c3source_p c3source_n refgnd vdd 0 dac_drive
 
-* sample clock path
-xclockbuf clks_int clks vdd 0 sg13g2_buf_4
-xsamplenand clksb_int clks_int vdd vdd 0 sg13g2_nand2_2
-xsampleinv clks_sample clksb_int vdd 0 sg13g2_inv_4
+* samplers in hold
+* each keeps what touches its top plate: xmain, xcross from the other side and the top wire.
+* the bootstrap only sets the gate, which a source drives in its place
+xmainp top_p sample_gate vinp 0 sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
+xcrossp top_n sample_gate cap_cmim w=1.64u l=1.64u
+ctopwirep top_p 0 2f
+xmainn top_n sample_gate vinn 0 sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
+xcrossn top_p sample_gate cap_cmim w=1.64u l=1.64u
+ctopwiren top_n 0 2f
 
-xsamplep vinp top_p top_n clks_sample clksb_int vdd 0 sampler
-xsamplen vinn top_n top_p clks_sample clksb_int vdd 0 sampler
-xtrackp c3source_p vinp vcm clks_int vdd 0 track_select
-xtrackn c3source_n vinn vcm clks_int vdd 0 track_select
+* track_select in conversion
+* its four gates at their conversion levels throughout: input gates off, vcm gates on. With the
+* input at vcm, C3's bottom plates see vcm in track either way
+xinnp c3source_p 0 vinp 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xinpp c3source_p vdd vinp vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xcmnp c3source_p vdd vcm 0 sg13_lv_nmos w=20u l=0.13u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u
+xcmpp c3source_p 0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=3 ad=2.4p as=2.4p pd=14.7733333u ps=14.7733333u
+cwireoutp c3source_p 0 5f
+xinnn c3source_n 0 vinn 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xinpn c3source_n vdd vinn vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xcmnn c3source_n vdd vcm 0 sg13_lv_nmos w=20u l=0.13u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u
+xcmpn c3source_n 0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=3 ad=2.4p as=2.4p pd=14.7733333u ps=14.7733333u
+cwireoutn c3source_n 0 5f
+
 cwiretopp top_p 0 3f
 cwiretopn top_n 0 3f
 
