@@ -1057,6 +1057,60 @@ Planted faults on short runs
    seconds in the two-core run of 32f4d49, and the row ``dac_ratio_plain``
    one ``dac_ratio`` run at tt, 37 CPU seconds in the same run.
 
+Second round of cuts
+   The cuts below were each measured on one bench at one corner with
+   ``signoff sim`` on the extracted array, on a machine running up to eight
+   simulations at once, which lengthens each run by about a third against
+   the two-core CI run. The CI run that judges them is under CI on two
+   cores.
+
+   - The code and eoc pins are now the logic's own outputs. Their ten code
+     buffers and the eoc pin buffer (44 transistors) stood for the routed
+     logic's output cells, whose drive and power the flow already counts,
+     and no bench read them. The converter holds 425 PSP transistors. The
+     analog supply of ``power`` at tt went from 11.50 to 11.41 uW and the
+     total from 20.38 to 20.29 uW.
+   - ``ripple`` and ``bounce`` convert eight periods and count the first
+     conversion after power-up, as ``levels`` does since the samplers hold
+     in reset (above, under Unbootstrapped first conversion). They ran nine
+     and discarded the first. The ripple's phase still steps by an eighth
+     of its period each conversion, so the eight conversions cover every
+     phase.
+   - ``bounce`` takes the paced step again, with at most 2 ns outside the
+     conversions. With 5 ns it had stopped at tt (above, under Bounce deck
+     stopped paced at tt with the shared steering). It gave spreads of 0, 1
+     and 1 LSB at tt, slow and fast, as before.
+   - The gain deck of ``levels`` lets its step grow to 0.5 ns instead of
+     0.1 ns. Its four plate readings at 295 and 445 ns moved by at most
+     1.7 uV at tt and the full scale by 2 uV, and the deck took 35 CPU
+     seconds against 91.
+   - The DAC step deck keeps of the samplers and ``track_select`` only the
+     switches that load the plates in conversion: each sampler's switch,
+     its cross capacitor and top wire, with a source on the switch gate at
+     vcm + 0.9 vdd (what the boost gives at tt) that falls at 250.19 ns like
+     the sampler's own gate, and each ``track_select``'s four switches at
+     their conversion gate levels. The sample clock path goes. The deck
+     holds 254 transistors against 314 and takes 28.5 CPU seconds against
+     42.5 at tt. At plain tt every step moved by at most 0.2 uV and every
+     residue by 0.09 uV, and the DNL stayed at 0.0378 LSB. The comparator,
+     the decoupling and the kept switches now come after fewer devices, so
+     their mismatch is a new draw (the arrays and ``dac_drive`` draw as
+     before): samples 1 and 2 moved by at most 25 uV on C7's step, a gain
+     of about 3e-5, and with the removed devices left in the deck with
+     grounded terminals the samples agreed within 0.1 uV. A pytest case
+     holds the kept switches to their blocks' sizes.
+   - ``dac_ratio`` is now a command bench with the model's cells, and the
+     model's block decks and ``dac_ratio`` take the log of a deck already
+     run by another bench when the deck and every file that it includes are
+     the same, comments aside (``lentriadc/run.py``, hashed into
+     ``build/shared_runs``, and the run folder names the one that ran it).
+     A signoff run reaches the model's tt samples 1 to 10 before the same
+     ``dac_ratio`` samples, ``levels`` at tt before the plain ``dac_ratio``
+     run and ``levels`` at slow before the plain slow model run, so twelve
+     DAC step decks and one set of block decks are run once instead of
+     twice. The logs of ``dac_ratio`` and the model at tt sample 3 of the
+     clean-clone run of 7c335a0 were identical line for line.
+
 Bottom-plate drivers
 --------------------
 
@@ -1512,8 +1566,8 @@ inputs.
      - Deck
      - Used as
    * - top-plate step of each element, each side, each direction
-     - ``dac_ratio.sp`` on both extracted arrays with drivers, samplers and
-       comparator
+     - ``dac_ratio.sp`` on both extracted arrays with drivers, the samplers'
+       and ``track_select`` switches in hold, and the comparator
      - bit weights, top-plate gain and the C3 return
    * - residue 14 ns after each move
      - ``dac_ratio.sp``
@@ -1933,6 +1987,17 @@ corner of -40 C.
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
+
+Levels stopped on the reference feed
+   With the code buffers gone, ``levels`` at tt stopped at 7.276 us with
+   "timestep too small" on ``ref_feed``, the node between the reference's
+   20 ohm and 1 nH, where a comparator clock edge began after a quiet
+   stretch of 0.5 ns steps. The same deck stopped at the same instant again.
+   With the inductance next to the source and the resistance next to the
+   chip, the same impedance, the deck finished with every code on target,
+   as did a 0.4 ns step limit and a 1 kohm across each inductance. The
+   whole-converter decks now place each source's inductance next to the
+   source.
 
 remove_buffers took every buffer
    ``remove_buffers`` given the tree's buffers as one Tcl list removed every
