@@ -46,6 +46,7 @@ let th = vsupply/2
 * inputs of +-0.001 lsb and then exactly zero, one conversion each up to the next track phase
 set unresolved = 0
 set errors = 0
+set checked = 0
 set setup_min = 1
 set hold_min = 1
 set split_min = 10
@@ -60,7 +61,11 @@ repeat 2
   let ncomp = mean((ck[1,n-1] - ck[0,n-2]) gt 0)*(n - 1)
   let nready = mean((rd[1,n-1] - rd[0,n-2]) gt 0)*(n - 1)
   echo "comparisons_$case = $&ncomp"
-  echo "ready_edges_$case = $&nready"
+
+* a count of none stays unprinted, so that the upper row on it cannot pass
+  if nready > 0
+    echo "ready_edges_$case = $&nready"
+  end
 
 * both outputs together: the highest level that the lower of the two reaches
   let lower = (v(outp) + v(outn) - abs(v(outp) - v(outn)))/2
@@ -80,6 +85,8 @@ repeat 2
     meas tran vp find v(outp) at=$&trdy
     meas tran vn find v(outn) at=$&trdy
     meas tran vd find v(decision) at=$&trdy
+    let checked = $checked + 1
+    set checked = $&checked
     if abs(vin) > inmax
       let inmax = abs(vin)
     end
@@ -143,12 +150,15 @@ repeat 2
   alter vamp = 0
 end
 
-let decision_setup_ns = $setup_min*1e9
-let decision_hold_ns = $hold_min*1e9
-echo "unresolved_ready = $unresolved"
-echo "output_split_min_v = $split_min"
-echo "decision_errors = $errors"
-echo "decision_setup_ns = $&decision_setup_ns"
-echo "decision_hold_ns = $&decision_hold_ns"
+* with no ready edge nothing was judged, so these figures stay unprinted and their rows fail
+if $checked > 0
+  let decision_setup_ns = $setup_min*1e9
+  let decision_hold_ns = $hold_min*1e9
+  echo "unresolved_ready = $unresolved"
+  echo "output_split_min_v = $split_min"
+  echo "decision_errors = $errors"
+  echo "decision_setup_ns = $&decision_setup_ns"
+  echo "decision_hold_ns = $&decision_hold_ns"
+end
 .endc
 .end
