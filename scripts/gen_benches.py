@@ -34,41 +34,62 @@ def power():
     every = linearity.mid_code_levels(1.0, 0.97)
     levels = [0.0] + [every[index] for index in (0, 3, 4, 7)]
     start, stop = harness.PERIOD, len(levels) * harness.PERIOD
+    conversions = len(levels) - 1
+    window = f"from={start:g} to={stop:g}"
     measures = "\n".join([
         ".csparam vsupply={vdd}",
         ".csparam vreference={vref}",
         ".csparam vcommon={vcm}",
     ])
-    control = "\n".join([
-        f"meas tran supply_current avg i(vsupply) from={start:g} to={stop:g}",
-        f"meas tran reference_current avg i(vrefsource) from={start:g} to={stop:g}",
-        f"meas tran common_current avg i(vcmsource) from={start:g} to={stop:g}",
+    control = [
+        f"meas tran supply_current avg i(vsupply) {window}",
+        f"meas tran reference_current avg i(vrefsource) {window}",
+        f"meas tran common_current avg i(vcmsource) {window}",
         "let analog = -1e6 * vsupply * supply_current",
         "let reference = -1e6 * vreference * reference_current",
         "let common = -1e6 * vcommon * common_current",
-        "let references = reference + common",
-        "let analog_total = analog + references",
         'echo "analog_uw = $&analog"',
         'echo "vref_uw = $&reference"',
         'echo "vcm_uw = $&common"',
+        "",
+        "* an outside reference pays for the charge it delivers and gets nothing back for what it",
+        "* takes in, so the total counts what vref and vcm deliver, not their net",
+    ]
+    for name, vector, source, level in (("vref", "reference", "vrefsource", "vreference"),
+                                        ("vcm", "common", "vcmsource", "vcommon"),
+                                        ("refgnd", "ground", "vrefgndsource", None),
+                                        ("vdd", "supply", "vsupply", None)):
+        control += [
+            f"let {vector}_out = -i({source}) * (i({source}) lt 0)",
+            f"let {vector}_in = i({source}) * (i({source}) gt 0)",
+            f"meas tran {vector}_out_charge integ {vector}_out {window}",
+            f"meas tran {vector}_in_charge integ {vector}_in {window}",
+            f"let {vector}_delivered = 1e12 * {vector}_out_charge / {conversions}",
+            f"let {vector}_returned = 1e12 * {vector}_in_charge / {conversions}",
+            f'echo "{name}_delivered_pc = $&{vector}_delivered"',
+            f'echo "{name}_returned_pc = $&{vector}_returned"',
+        ]
+        if level:
+            control += [
+                f"let {vector}_delivered_power = 1e6 * {level} * {vector}_out_charge "
+                f"/ {stop - start:g}",
+                f'echo "{name}_delivered_uw = $&{vector}_delivered_power"',
+            ]
+    control += [
+        "",
+        "* refgnd sits at 0 V, so the charge it moves costs no energy, and the supply's own charge",
+        "* is printed only to show how little of it comes back",
+        "let references = reference_delivered_power + common_delivered_power",
+        "let analog_total = analog + references",
         'echo "reference_uw = $&references"',
         'echo "analog_total_uw = $&analog_total"',
-        "",
-        "* gross charge of vcm per conversion: the source delivers it and takes most of it back",
-        "let common_out = -i(vcmsource) * (i(vcmsource) lt 0)",
-        "let common_in = i(vcmsource) * (i(vcmsource) gt 0)",
-        f"meas tran common_out_charge integ common_out from={start:g} to={stop:g}",
-        f"meas tran common_in_charge integ common_in from={start:g} to={stop:g}",
-        f"let delivered = 1e12 * common_out_charge / {len(levels) - 1}",
-        f"let returned = 1e12 * common_in_charge / {len(levels) - 1}",
-        'echo "vcm_delivered_pc = $&delivered"',
-        'echo "vcm_returned_pc = $&returned"',
-    ])
+    ]
     # the averages are taken over the sampled currents, and with 5 ns steps in track and idle the
     # analog supply read 0.46% lower, so this deck keeps 0.5 ns steps throughout
     text = harness.deck("power over four conversions", levels, "$ROOT", measures=measures,
-                        control=control, paced=False)
-    text = text.replace(".save ", ".save i(vsupply) i(vrefsource) i(vcmsource) ", 1)
+                        control="\n".join(control), paced=False)
+    currents = "i(vsupply) i(vrefsource) i(vcmsource) i(vrefgndsource)"
+    text = text.replace(".save ", f".save {currents} ", 1)
     return text.replace("\n", "\n" + NOTE, 1)
 
 
