@@ -29,6 +29,22 @@ Code captured on eoc lost its last bit
 Comparator and clock generator
 ------------------------------
 
+Metastability rows without a ready edge
+   ``clockgen_meta`` judged its decisions only at the ready edges that it
+   counted, so a clock generator that never raised ready passed both
+   metastability rows, and ``decision_hold_ns`` printed its starting value
+   of 1 s. The deck now prints its decision figures only when at least one
+   ready edge was judged, and the ready-edge count only when it is above
+   zero, since a printed 0 would pass a row of at most 10. Rows hold the
+   0.001 LSB input to exactly ten ready edges, its last ready within 400 ns
+   of the falling sample clock, at every corner. With ready held at ground
+   in a copy of the deck, every row of the bench failed as not measured. On
+   commit 3e24c59 (schematic) the bench gave ten ready edges in 219.7, 314.5
+   and 171.7 ns at tt, slow and fast, the decision held 20.7, 27.8 and
+   16.4 ns and set up 1.07, 1.55 and 0.83 ns ahead of ready, with no
+   unresolved ready and no decision error. An input of exactly zero gave no
+   ready at tt and ten at slow and fast.
+
 Clock generator bench stopped at slow
    At slow the clock generator bench failed its operating point and printed
    zeros. The deck lacked ``noopiter``, which the closed latch loops need, as
@@ -1710,6 +1726,19 @@ the top-plate parasitic. These runs do not split it. The 0.79 uW that the
 extraction adds goes with its 1.30 pF of bottom-plate wiring per side, which
 every plate moving to Vref charges as well. The sum is well inside the 1 uW budgeted for the DAC
 plus the 4 uW of the drivers.
+
+Reference power counted as delivered
+   The power total took Vcm's net current, a credit of 0.11 uW, but an
+   outside source pays for the charge that it delivers and gets nothing back
+   for what it takes in. In a conversion Vcm delivers 0.548 pC and takes
+   back 0.770 pC, and Vref delivers 2.170 pC and takes back 0.283 pC.
+   ``power`` now prints each reference's net and delivered power and builds
+   the total from the delivered figures: Vref 2.17 uW (1.89 net), Vcm
+   0.27 uW (-0.11 net), analog 11.41 uW and logic 7.10 uW, a total of
+   20.96 uW against 20.29 uW (``signoff sim`` of ``power`` at tt on commit
+   9fa2bb9, extracted array). The reference ground moves 0.34 pC out and
+   2.01 pC back at 0 V, which costs no energy. The supply is still counted
+   net, and the 0.037 pC of its 9.54 pC that comes back would add 0.045 uW.
 
 Noise budget
 ~~~~~~~~~~~~
