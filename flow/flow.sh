@@ -41,4 +41,16 @@ for corner in slow fast; do
     fi
 done
 
+# the logic bench on the routed netlist
+# The kit's models hold specify paths that Icarus cannot read, so -gno-specify skips them. Only the
+# function is needed.
+kit_verilog=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+if ! iverilog -g2012 -gno-specify -o "$work/tb_sar_logic.vvp" "$root/benches/tb_sar_logic.sv" \
+        "$root/benches/ideal_loop.sv" "$root/model/dac_model.sv" "$root/model/comparator_model.sv" \
+        "$results/6_final.v" "$kit_verilog/sg13g2_stdcell.v" "$kit_verilog/sg13g2_udp.v" \
+        > "$work/routed_iverilog.log" 2>&1; then
+    fail "iverilog failed on the routed netlist, see $work/routed_iverilog.log"
+fi
+vvp -n "$work/tb_sar_logic.vvp" > "$work/routed_logic.log" 2>&1 || fail "the routed logic bench stopped"
+
 PYTHONPATH=$root${PYTHONPATH:+:$PYTHONPATH} python3 -m lentriadc.flow_report timing "$work"

@@ -2,10 +2,10 @@ read_liberty $::env(POWER_LIBERTY)
 read_db $::env(POWER_ODB)
 read_sdc $::env(LOGIC_SDC)
 
-# The SDC clock would price every pin of the tree at two transitions per ready period of the SDC,
-# about five times the real rate at 1 MS/s. A virtual clock takes its place, so that every pin,
-# the tree included, takes its activity from the VCD.
-delete_clock [get_clocks ready]
+# The SDC's ready clock would price every pin of the tree at two transitions per ready period of
+# the SDC, about five times the real rate at 1 MS/s. A virtual clock takes the place of both SDC
+# clocks, so that every pin, the tree included, takes its activity from the VCD.
+delete_clock [all_clocks]
 create_clock -name activity -period 1000
 
 define_process_corner -ext_model_index 0 X

@@ -45,10 +45,21 @@ set_output_delay -clock ready -min 0 [get_ports {code[*]}]
 set_output_delay -clock ready -clock_fall -max [expr {$clk_period - 5.0}] [get_ports eoc]
 set_output_delay -clock ready -clock_fall -min 0 [get_ports eoc]
 
-# clks and reset only clear registers. Their release is bounded to 1 ns so that it lands before the
-# first rising ready, which follows the falling clks by at least about 1 ns (2.6 ns at fast), while
-# reset is released with clks still high. Removal is not checked because no ready edge comes
-# within 250 ns before either release. The timer does not follow clear arcs to the outputs, and the
-# cleared outputs have the whole track phase to settle.
+# clks and reset only clear registers, and their release through the clear gate is bounded to 1 ns.
+# The first rising ready follows the falling clks by more than 3.7 ns at fast, where the first
+# comparison starts (clockgen bench, schematic). Removal is not checked against ready. The falling
+# clks comes at least 250 ns after the last ready edge, and a reset that ends inside a conversion
+# leaves the steps cleared through armed until the next falling clks. Of the registers that reset
+# releases itself, only the first decision is clocked in that conversion, and its dir is ignored by
+# the drivers while cm is high. The timer does not follow clear arcs to the outputs, and the cleared
+# outputs have the whole track phase to settle.
 set_max_delay 1.0 -ignore_clock_latency -from [get_ports {clks reset}]
 set_false_path -hold -from [get_ports {clks reset}]
+
+# After a reset, armed loads on the falling clks and only then releases the step marks. The timer
+# checks that release against the closing edge of the marks' gates, 1.2 ns after the rising ready,
+# so the bound of 2.5 ns holds it ahead of the first rising ready. The bound stands in for the
+# relation between the two clocks.
+create_clock -name clks -period 1000 -waveform {0 250} [get_ports clks]
+set_max_delay 2.5 -from [get_clocks clks] -to [get_clocks ready]
+set_false_path -hold -from [get_clocks clks]

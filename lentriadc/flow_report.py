@@ -58,6 +58,15 @@ def route_violations(report, log):
     return counted
 
 
+def routed_failures(log):
+    """Failures of the logic bench on the routed netlist, an unknown output counted as one."""
+    found = read_figures(log, ["failures", "reset_unknowns"])
+    for name, value in found.items():
+        if value != int(value) or value < 0:
+            raise ReportError(f"{log}: {name} = {value}")
+    return int(found["failures"] + found["reset_unknowns"])
+
+
 def timing_figures(work):
     work = Path(work)
     slack = {}
@@ -78,6 +87,7 @@ def timing_figures(work):
                                                    work / "logs" / DESIGN / "5_2_route.log")
     figures["cell_count"] = int(size["cell_count_slow"])
     figures["area_um2"] = size["area_um2_slow"]
+    figures["routed_failures"] = routed_failures(work / "routed_logic.log")
     return figures
 
 

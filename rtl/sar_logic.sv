@@ -11,9 +11,23 @@ module sar_logic (
     output logic       eoc
 );
 
-    // synthesis matches each asynchronous clear to exactly one event, so clks and reset are merged
+    // The clock generator runs on while reset is held, so a release can fall inside a ready pulse,
+    // where a routed mark, which is a latch, would open at once and its flop in simulation would
+    // not. armed keeps the steps cleared until the next falling clks, so a conversion in which reset
+    // ends gives no eoc, and a release inside the track, as at power-up, leaves that conversion whole.
+    logic armed;
+
+    always_ff @(negedge clks or posedge reset) begin
+        if (reset) begin
+            armed <= 1'b0;
+        end else begin
+            armed <= 1'b1;
+        end
+    end
+
+    // synthesis matches each asynchronous clear to exactly one event, so the sources are merged
     logic clear;
-    assign clear = clks | reset;
+    assign clear = clks | reset | ~armed;
 
     // taken[k] is set by ready edge k+1, and due[k] marks the step that the next edge takes
     logic [9:0] taken;

@@ -12,6 +12,7 @@ def work_folder(tmp_path, report="", log="flow_route.log"):
     """A flow work folder holding the timing logs of one run and the router's files."""
     shutil.copy(CASES / "flow_timing_slow.log", tmp_path / "timing_slow.log")
     shutil.copy(CASES / "flow_timing_fast.log", tmp_path / "timing_fast.log")
+    shutil.copy(CASES / "flow_routed_logic.log", tmp_path / "routed_logic.log")
     reports = tmp_path / "reports" / flow_report.DESIGN
     logs = tmp_path / "logs" / flow_report.DESIGN
     reports.mkdir(parents=True)
@@ -37,6 +38,7 @@ def test_known_run(tmp_path):
     assert figures["route_violations"] == 0
     assert figures["cell_count"] == 128
     assert figures["area_um2"] == pytest.approx(2511.1)
+    assert figures["routed_failures"] == 0
 
 
 @pytest.mark.parametrize("slow, fast", [(-0.2, 0.4), (0.4, -0.2)])
@@ -82,6 +84,45 @@ def test_slack_printed_twice_fails(tmp_path):
     work = work_folder(tmp_path)
     with open(work / "timing_fast.log", "a") as log:
         log.write("setup_slack_ns_fast = 0.9\n")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.timing_figures(work)
+
+
+# routed logic bench
+
+@pytest.mark.parametrize("failures, unknowns, total", [(3, 0, 3), (0, 2, 2), (1, 4, 5)])
+def test_routed_unknowns_count_as_failures(tmp_path, failures, unknowns, total):
+    work = work_folder(tmp_path)
+    set_figure(work / "routed_logic.log", "failures", failures)
+    set_figure(work / "routed_logic.log", "reset_unknowns", unknowns)
+    assert flow_report.timing_figures(work)["routed_failures"] == total
+
+
+def test_missing_routed_bench_fails(tmp_path):
+    work = work_folder(tmp_path)
+    (work / "routed_logic.log").unlink()
+    with pytest.raises(flow_report.ReportError):
+        flow_report.timing_figures(work)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("reset_unknowns = 0", ""),
+    ("failures = 0", "failures = 0.5"),
+    ("failures = 0", "failures = -1"),
+    ("failures = 0", "failures = x"),
+], ids=["no unknown count", "fraction", "negative", "garbled"])
+def test_garbled_routed_bench_fails(tmp_path, old, new):
+    work = work_folder(tmp_path)
+    log = work / "routed_logic.log"
+    lines = [new if line == old else line for line in log.read_text().splitlines()]
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.timing_figures(work)
+
+
+def test_stopped_routed_bench_fails(tmp_path):
+    work = work_folder(tmp_path)
+    (work / "routed_logic.log").write_text("10000 ps: not cleared under reset at power-up\n")
     with pytest.raises(flow_report.ReportError):
         flow_report.timing_figures(work)
 
