@@ -3,7 +3,7 @@ CONFIG := signoff/lentriadc.toml
 LOGIC := build/logic
 CORNER ?= tt
 
-.PHONY: all packages logic levels mismatch figure figures budget flow logic-power test pytest rtl-test signoff sizing array benches crossings layout layout-map layout-figure clean
+.PHONY: all packages logic levels mismatch figure figures budget flow logic-power reset-run test pytest rtl-test signoff sizing array benches crossings layout layout-map layout-figure clean
 
 all: levels
 
@@ -87,7 +87,15 @@ crossings:
 mismatch: logic
 	signoff sim $(CONFIG) levels --corner slow --samples 2 -j 1 --out build/signoff/mismatch
 
-# one conversion of the last typical levels run, for the design notes
+# once, outside CI: five conversions on transistors at tt with a 20 ns reset near the fifth
+# comparison of the third, the code and comparisons of each in build/reset_run.log (about 10 minutes)
+reset-run: logic $(GDS)
+	rm -rf build/reset_run
+	signoff sim benches/reset_run.toml reset_run --corner tt -j 1 --out build/reset_run > build/reset_run.signoff.log 2>&1 \
+		|| { cat build/reset_run.signoff.log; exit 1; }
+	cat build/reset_run/spec/reset_run/tt/conversions.txt build/reset_run.signoff.log > build/reset_run.log
+	cat build/reset_run.log
+
 figure:
 	$(PYTHON) scripts/plot_conversion.py build/signoff/lentriadc.sim.levels/spec/levels/tt/waves.txt 4 doc/figures/conversion_tt.png
 

@@ -112,13 +112,27 @@ def square_ripple(stop, amplitude=0.03, frequency=8e6, edge=1e-9, phase_steps=8)
     return " ".join(f"{instant:.12g} {value:.6g}" for instant, value in points)
 
 
+def reset_source(pulses=()):
+    """PWL of the reset pin: high from power-up to 100 ns, then over each (start, stop) of pulses."""
+    points = f"0 0 {POWER_UP:.3g} {{vdd}} 100n {{vdd}} 100.1n 0"
+    last = 100.1e-9
+    for start, stop in pulses:
+        if not last < start < stop:
+            raise ValueError(f"reset pulse from {start:g} to {stop:g} s")
+        points += (f" {start:.12g} 0 {start + 100e-12:.12g} {{vdd}}"
+                   f" {stop:.12g} {{vdd}} {stop + 100e-12:.12g} 0")
+        last = stop + 100e-12
+    return f"PWL({points})"
+
+
 def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="waves.txt",
-         measures="", control="", logic_delay=500e-12, paced=True, quiet_step=QUIET_STEP):
+         measures="", control="", logic_delay=500e-12, paced=True, quiet_step=QUIET_STEP, resets=()):
     """Text of a whole-converter deck converting one level per period.
 
     With ripple the square wave rides on vdd; with bounce it moves the chip's vss against the
     board ground (node 0), to which the inputs, references and clock are referred. Without paced
-    every step is held to 0.5 ns for the whole run.
+    every step is held to 0.5 ns for the whole run. resets adds reset pulses, each (start, stop)
+    in seconds, to the one at power-up.
     """
     stop = len(levels) * PERIOD
     lines = [title]
@@ -155,7 +169,7 @@ def deck(title, levels, root, ripple=False, bounce=False, includes=(), record="w
         f"vclock clock_source 0 PULSE({{vdd}} 0 {TRACK:.6g} 100p 100p "
         f"{PERIOD - TRACK - 100e-12:.6g} {PERIOD:.6g})",
         "rclock clock_source clks 50",
-        f"vreset reset_source 0 PWL(0 0 {POWER_UP:.3g} {{vdd}} 100n {{vdd}} 100.1n 0)",
+        f"vreset reset_source 0 {reset_source(resets)}",
         "rreset reset_source reset 50",
         "",
         "xadc vinp vinn vref vcm refgnd clks reset "
