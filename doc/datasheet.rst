@@ -78,7 +78,7 @@ Interface
      - sample clock, 1 MHz, high for 250 ns (track)
    * - reset
      - in
-     - asynchronous reset of the logic, asserted while clks is high
+     - asynchronous reset of the logic, at any time (see Reset)
    * - code9 .. code0
      - out
      - offset-binary code, the 511/512 transition at 0 V differential
@@ -116,6 +116,31 @@ ready rises 2.58 ns before eoc and the code outputs have settled 1.86 ns
 before eoc rises (``levels`` at tt, schematic, commit d533010). Ten bits take
 166 ns at fast, 210 ns at tt and 285 ns at slow (``clockgen``), so eoc rises
 at least 463 ns before the next sampling edge at every corner.
+
+Reset
+-----
+
+reset may be asserted and released at any time. It clears the code register
+and eoc at once and returns every bottom plate to Vcm. The clock generator
+runs on while reset is held, so a release can fall anywhere in a conversion.
+
+.. list-table:: Release of reset
+   :header-rows: 1
+
+   * - Released
+     - Result
+   * - while clks is high (track), as at power-up
+     - the next conversion is whole
+   * - while clks is low (conversion)
+     - that conversion is discarded: no eoc, every bottom plate on Vcm and
+       code 0 until clks rises. The next conversion is whole, and code reads
+       0 until its tenth ready
+   * - within about 1 ns of the falling clks
+     - that conversion is either whole or discarded
+
+A conversion hit by reset keeps the comparator clocked until clks rises (34
+comparisons at tt in ``make reset-run``, transistors, commit e1933ac), and
+the conversions before and after it gave their expected codes.
 
 Operation
 ---------

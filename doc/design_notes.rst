@@ -1862,9 +1862,11 @@ with the clock tree, and the stock repair after clock tree synthesis is kept.
      - within 5 ns of the falling ready
      - it stops the clock generator, well inside the 16.4 ns settle delay
    * - clks, reset
-     - release within 1 ns, removal not checked
-     - asynchronous clears. The first rising ready follows the falling clks
-       by 2.6 ns at fast, and reset is released while clks is high.
+     - release within 1 ns. From the falling clks through ``armed`` to the
+       step marks within 2.5 ns of the ready clock. Removal is not checked
+       against ready
+     - the first comparison starts 3.7 ns after the falling clks at fast,
+       and a reset that ends inside a conversion is held by ``armed``
 
 The table below is from ``signoff sim signoff/lentriadc.toml flow`` at commit
 7e49bf7, on the routed layout with extracted parasitics.
@@ -2016,6 +2018,31 @@ corner of -40 C.
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
+
+Reset inside a conversion split the routed and simulated logic
+   The clock generator runs on while reset is held, so reset can end between
+   ready pulses or while ready is high. A routed step mark is the kit's
+   clock-gate latch, which opens as soon as its clear ends with its gate
+   high, and the simulated mark is a flop, which waits for the next edge. On
+   the logic bench at a56567f every reset released while ready was high made
+   the routed logic raise eoc one edge before the RTL, with 511 against 783
+   to 966 at the first four edges. A flop ``armed``, cleared by reset and
+   loaded on the falling clks, now holds the step clear until the conversion
+   in which reset ended is over. That conversion gives no eoc, keeps every
+   cm high and reads code 0, and a reset that ends inside a track leaves the
+   next conversion whole. The SDC makes clks a clock and bounds the path from
+   the falling clks through ``armed`` to 2.5 ns against the closing edge of
+   the marks' gates, which keeps the release ahead of the first ready. At
+   e1933ac that path has 2.03 ns of slack at slow and 2.30 ns at fast, the
+   setup and hold slack are 0.240 and 0.160 ns, 91 cells in 2048.5 um2 (87 in
+   1981.3 before) and the logic's power 7.19 uW against 7.10. The logic bench
+   resets after, over and during each of the ten ready edges and inside
+   tracks, with three checked conversions after each case, on the RTL and on
+   the routed netlist (``routed_failures`` 0). ``make reset-run`` at tt
+   (transistors, extracted array) converted five levels with a 20 ns reset
+   from 2340 to 2360 ns in the third conversion: codes 152, 872, none (34
+   comparisons, no eoc), 296 and 728, each with ten comparisons elsewhere.
+   The model's records at tt were byte-identical before and after.
 
 Levels stopped on the reference feed
    With the code buffers gone, ``levels`` at tt stopped at 7.276 us with
