@@ -8,7 +8,8 @@ cases R2-1 to R2-4, and a reading of the netlists, benches and documents of
 the converter as built added R3-1 to R3-8. A reading of the converter with
 its model, flow and drawn array, beside a clean-clone CI run and short block
 runs, added R4-1 to R4-9. A reading of the converter with its clocked control,
-beside a clean-clone CI run and one pinned to two cores, added R5-6 and R5-7.
+beside a clean-clone CI run, one pinned to two cores, gate-level reset cases
+and a whole-converter conversion hit by a reset, added R5-1 to R5-7.
 The table gives the fix now in the design, or the reason there is none, and
 the test or run that covers it.
 
@@ -334,6 +335,48 @@ the test or run that covers it.
        figures or stop, so CI stays over its budget.
      - ``.ci/run`` prints its CPU total; the figure and the attempts stand
        in ``signoff/pending`` and the design notes.
+   * - R5-2
+     - The clock generator runs on while reset is held inside a
+       conversion, so reset can end while ready is high. There a routed step
+       mark, a latch, opens at once and the simulated flop does not:
+       released while ready was high the routed logic gave 511 where the
+       RTL gave 900, and the project's bench raised eoc one edge early in
+       all ten such cases.
+     - serious
+     - A flop ``armed``, cleared by reset and loaded on the falling clks,
+       joins clks and reset in the step clear. A conversion in which reset
+       ends gives no eoc, every cm high and code 0, and a reset that ends
+       inside a track leaves the next conversion whole. The SDC bounds the
+       arming path to 2.5 ns against the first ready.
+     - The logic bench with resets after, over and during each of the ten
+       ready edges and inside tracks, on the RTL (``logic_bench``,
+       ``logic_reset``) and on the routed netlist (``routed_logic_bench``,
+       at most 0). ``make reset-run`` at tt, in the design notes.
+   * - R5-3
+     - ``clockgen_meta`` judged decisions only at the ready edges that it
+       counted, so a clock generator that never raised ready passed both
+       metastability rows and ``decision_hold_ns`` printed 1 s.
+     - low
+     - The decision figures are printed only when a ready edge was judged,
+       and the edge count only when it is above zero. Rows hold the tiny
+       input to exactly ten ready edges and its ten bits to at most 400 ns.
+     - ``clockgen_meta`` at every corner. A copy of the deck with ready held
+       at ground failed all six rows.
+   * - R5-4
+     - The power total took Vcm's net, a credit of 0.11 uW, though an
+       outside source delivers 0.55 pC a conversion and gets nothing for
+       the 0.77 pC that it takes back.
+     - low
+     - ``power`` prints each reference's net and delivered power, and the
+       total counts what Vref and Vcm deliver (20.96 uW at tt).
+     - ``power`` at tt, and pytest cases on the post's reading and its
+       check of net against charge.
+   * - R5-5
+     - ``signoff/pending`` named three unmet figures but not the
+       calibration, the second channel or their faults.
+     - medium
+     - One line each, under keys with no colon, until they are built.
+     - The list that ``.ci/run`` prints.
    * - R5-6
      - A clean-clone ``.ci/run`` of 69fb856 took 209.3 CPU minutes, and
        pinned to two cores 1 h 52 min 34 s, 7 minutes inside CI's 120, with
