@@ -1099,6 +1099,14 @@ Second round of cuts
      of about 3e-5, and with the removed devices left in the deck with
      grounded terminals the samples agreed within 0.1 uV. A pytest case
      holds the kept switches to their blocks' sizes.
+   - ``levels`` takes the paced step, with at most 2 ns outside the
+     conversions, now that each source's inductance sits next to the source
+     (below, under Levels stopped on the reference feed). The paced deck had
+     stopped at fast before that. At tt, slow and fast every code and eoc
+     stayed as it was, the eoc margins moved by at most 0.07 ns, and
+     ``model_top_plate`` gave 0.0775, 0.1581 and 0.0865 LSB against 0.0774,
+     0.1576 and 0.0865, with 32,580, 34,738 and 32,380 time points against
+     40,726, 41,483 and 41,450.
    - ``dac_ratio`` is now a command bench with the model's cells, and the
      model's block decks and ``dac_ratio`` take the log of a deck already
      run by another bench when the deck and every file that it includes are

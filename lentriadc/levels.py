@@ -79,10 +79,10 @@ def main():
     # unbootstrapped switch would be furthest off, and it counts like the others
     levels = linearity.mid_code_levels(vref, full_scale, LEVEL_CODES)
     levels = levels[-1:] + levels[:-1]
-    # with the paced step the deck stopped at fast with "timestep too small" on ref_feed at the
-    # first comparison of its eighth conversion, so it keeps the plain 0.5 ns limit throughout
+    # at most 2 ns outside the conversions: with 5 ns this deck once stopped at fast with
+    # "timestep too small" on the reference feed
     ngspice(harness.deck("levels of the whole converter", levels, root,
-                         includes=includes, paced=False), folder, "levels")
+                         includes=includes, quiet_step=2e-9), folder, "levels")
     columns = waves.read_wrdata(folder / "waves.txt", harness.RECORDED + ["top_p", "top_n"])
     threshold = harness.THRESHOLD_SHARE * float(setting["vdd"])
     found = waves.conversions(columns, harness.PERIOD, harness.TRACK, len(levels), threshold)
