@@ -1119,6 +1119,11 @@ Second round of cuts
      twice. The logs of ``dac_ratio`` and the model at tt sample 3 of the
      clean-clone run of 7c335a0 were identical line for line.
 
+   Not kept: ``settle`` at slow with its 0.1 ns limit held only from the
+   sampling edge to past each late reading and 0.5 ns elsewhere made 16,070
+   time points against 20,811 but took the same 6.0 CPU minutes beside the
+   unchanged deck, and moved ``msb_error`` from 0.0073 to 0.0081 LSB.
+
 Bottom-plate drivers
 --------------------
 
