@@ -114,6 +114,8 @@ def main():
     figure("comparisons_max", max(item.comparisons for item in found))
     figure("top_plate_gain", gain)
     figure("held_signal_gain", held)
+    figure("model_held_gain", parameters.held_gain)
+    figure("held_gain_error_pct", 100 * (parameters.held_gain / held - 1))
     figure("full_scale_v", full_scale * vref)
     # as a share of the array, which holds whatever the corner and the extraction make of a unit
     figure("cp_pct", 100 * linearity.top_plate_share(gain))

@@ -14,8 +14,11 @@ SOURCES = ["tb_model.sv", "adc_model.sv", "sampler_model.sv", "dac_model.sv",
            "comparator_model.sv", "clock_model.sv"]
 LEVELS = 5
 COMPARISONS = 10
-C3_UNITS = 8
 UNITS = 256
+ELEMENT_UNITS = dict(zip(dac_ratio.ELEMENTS, (128, 64, 32, 16, 8, 4, 2, 1, 1)))
+# elements whose bottom plates follow the input in track and return to vcm once the sampling
+# switches have opened, as track_select feeds their drivers' vcm gates
+TRACKED = ("c3",)
 
 SINE_SAMPLES = 4096
 SINE_CYCLES = 2007
@@ -61,16 +64,18 @@ class Parameters:
 
     @property
     def c_track(self):
-        """What the sampler charges in track, since C3's bottom plate follows the input."""
-        return self.c_total - self.c_array * C3_UNITS / UNITS
+        """What the sampler charges in track, less the tracked elements that follow the input."""
+        tracked = sum(ELEMENT_UNITS[name] for name in TRACKED)
+        return self.c_total - self.c_array * tracked / UNITS
 
     @property
     def held_gain(self):
-        """Differential held signal over input, after C3 returns to vcm."""
-        c3 = self.steps["c3"]
-        share_p = c3.p_up / (self.vref - self.vcm)
-        share_n = c3.n_up / -self.vcm
-        return 1 - (share_p + share_n) / 2
+        """Differential held signal over input, after the tracked elements return to vcm."""
+        share = 0.0
+        for name in TRACKED:
+            step = self.steps[name]
+            share += (step.p_up / (self.vref - self.vcm) + step.n_up / -self.vcm) / 2
+        return 1 - share
 
     @property
     def lsb(self):
@@ -262,7 +267,8 @@ def parameter_lines(parameters):
         lines += [("p_up", index, step.p_up), ("n_up", index, step.n_up),
                   ("p_down", index, step.p_down), ("n_down", index, step.n_down),
                   ("residue_p", index, parameters.residues[name][0]),
-                  ("residue_n", index, parameters.residues[name][1])]
+                  ("residue_n", index, parameters.residues[name][1]),
+                  ("tracked", index, 1 if name in TRACKED else 0)]
     return "".join(f"{name} {index} {value:.9e}\n" for name, index, value in lines)
 
 

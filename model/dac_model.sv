@@ -20,6 +20,8 @@ module dac_model (
     real n_down [0:ELEMENTS-1];
     real residue_p [0:ELEMENTS-1];
     real residue_n [0:ELEMENTS-1];
+    // elements whose bottom plates follow the input in track
+    bit  tracked [0:ELEMENTS-1];
     real vref = 1.0;
     real vcm = 0.5;
     bit  settling_error = 1'b1;
@@ -28,16 +30,22 @@ module dac_model (
     int latest = -1;
     // a 4-bit index steps the loop below faster in Icarus than an int
     logic [3:0] element;
-    real sum_p, sum_n;
+    real sum_p, sum_n, return_p, return_n;
 
     always @(cm or dir or held_p or held_n or input_p or input_n) begin
-        // C3 tracks the input in track and returns to vcm once the switches open, a move
-        // of (vcm - input) on its bottom plate, scaled as its vref step is
-        sum_p = held_p + p_up[3] / (vref - vcm) * (vcm - input_p);
-        sum_n = held_n + n_up[3] / -vcm * (vcm - input_n);
+        // a tracked element returns to vcm once the switches open, a move of (vcm - input)
+        // on its bottom plate, scaled as its vref step is
+        return_p = (vcm - input_p) / (vref - vcm);
+        return_n = (vcm - input_n) / -vcm;
+        sum_p = held_p;
+        sum_n = held_n;
 
         // dir low moves the P side to vref and the N side to ground
         for (element = 0; element < ELEMENTS; element++) begin
+            if (tracked[element]) begin
+                sum_p = sum_p + p_up[element] * return_p;
+                sum_n = sum_n + n_up[element] * return_n;
+            end
             if (!cm[element]) begin
                 if (previous_cm[element]) latest = element;
                 if (dir[element]) begin

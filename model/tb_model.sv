@@ -59,6 +59,7 @@ module tb_model;
                 "n_down":         adc.dac.n_down[index] = value;
                 "residue_p":      adc.dac.residue_p[index] = value;
                 "residue_n":      adc.dac.residue_n[index] = value;
+                "tracked":        adc.dac.tracked[index] = value != 0.0;
                 "offset":         adc.comparator.offset = value;
                 "noise":          adc.comparator.noise = value;
                 "seed":           begin

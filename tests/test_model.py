@@ -23,19 +23,39 @@ def ideal(gain=1.0, vref=1.0, vcm=0.5):
         pedestal_p=[0.0] * 5, pedestal_n=[0.0] * 5, offset=0.0, noise=0.0)
 
 
+def tracked_share():
+    return sum(UNITS[name] for name in model.TRACKED) / 256
+
+
 def test_full_scale_without_parasitic():
-    # the DAC spans vref differential, held with the gain 1 - 8/256 of the C3 return
+    # the DAC spans vref differential, held with the gain left after the tracked elements return
     parameters = ideal()
-    assert parameters.held_gain == pytest.approx(1 - 8 / 256)
+    assert parameters.held_gain == pytest.approx(1 - tracked_share())
     assert parameters.lsb == pytest.approx(1.0 * 511 / 511 / 512, rel=2e-3)
-    assert parameters.full_scale == pytest.approx(1.0 / (1 - 8 / 256), rel=2e-3)
+    assert parameters.full_scale == pytest.approx(1.0 / (1 - tracked_share()), rel=2e-3)
 
 
 def test_parasitic_scales_steps_and_capacitance():
     parameters = ideal(gain=0.97)
     assert parameters.c_total == pytest.approx(2e-12 / 0.97)
-    assert parameters.c_track == pytest.approx(2e-12 / 0.97 - 2e-12 * 8 / 256)
-    assert parameters.full_scale == pytest.approx(0.97 / (1 - 0.97 * 8 / 256), rel=2e-3)
+    assert parameters.c_track == pytest.approx(2e-12 / 0.97 - 2e-12 * tracked_share())
+    assert parameters.full_scale == pytest.approx(0.97 / (1 - 0.97 * tracked_share()), rel=2e-3)
+
+
+def test_tracked_elements_follow_the_list(monkeypatch):
+    monkeypatch.setattr(model, "TRACKED", ("c3", "c1"))
+    parameters = ideal(gain=0.97)
+    assert parameters.held_gain == pytest.approx(1 - 0.97 * 10 / 256)
+    assert parameters.c_track == pytest.approx(2e-12 / 0.97 - 2e-12 * 10 / 256)
+    lines = model.parameter_lines(parameters).splitlines()
+    marked = sorted(line for line in lines if line.startswith("tracked ") and not line.endswith(" 0.000000000e+00"))
+    assert marked == ["tracked 1 1.000000000e+00", "tracked 3 1.000000000e+00"]
+    assert len([line for line in lines if line.startswith("tracked ")]) == len(UNITS)
+
+
+def test_element_units_match_the_array():
+    assert model.ELEMENT_UNITS == UNITS
+    assert set(model.TRACKED) <= set(UNITS)
 
 
 def test_parameter_file_counts_cl_as_element_eight():

@@ -84,8 +84,10 @@ def test_worst_plate_difference_mismatch_fails(first, second):
         model.worst_plate_difference(first, second)
 
 
-def test_model_plates_of_an_ideal_converter(tmp_path):
+@pytest.mark.parametrize("tracked", [model.TRACKED, ("c3",), ("c3", "c1")])
+def test_model_plates_of_an_ideal_converter(tmp_path, monkeypatch, tracked):
     # with every error source off, the first comparison sees the held input times the held gain
+    monkeypatch.setattr(model, "TRACKED", tracked)
     parameters = ideal()
     parameters.switches = {name: 0 for name in model.SWITCHES}
     inputs = [0.9, -0.3, 0.0123]
