@@ -68,7 +68,7 @@ ctopwiren top_n 0 2f
 
 * track_select in conversion
 * its four gates at their conversion levels throughout: input gates off, vcm gates on. With the
-* input at vcm, C3's bottom plates see vcm in track either way
+* input at vcm, C3's and C1's bottom plates see vcm in track either way
 xinnp c3source_p 0 vinp 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xinpp c3source_p vdd vinp vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcmnp c3source_p vdd vcm 0 sg13_lv_nmos w=20u l=0.13u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u

@@ -3,7 +3,7 @@
 // The model's DAC and comparator in LSB, with binary steps and no offset, noise or
 // settling error, for the testbenches of the conversion control. C(k) moves each top
 // plate by 2^k / 2 LSB and CL the P side alone by 1 LSB. The sampled input sits at vcm,
-// so C3's return adds nothing.
+// so the tracked elements' return adds nothing.
 module ideal_loop (
     input  real        input_lsb,
     input  logic [8:0] cm,

@@ -1,4 +1,4 @@
-C3 bottom-plate path: on-resistance in track over the input range, gate order at both clock edges
+C3 and C1 bottom-plate path: on-resistance in track over the input range, gate order at both clock edges
 
 .csparam vsupply={vdd}
 .csparam vcommon={vcm}
@@ -27,8 +27,8 @@ xgenenable genenable clks_int 0 0 0 vdd 0 sg13g2_nor4_1
 vsig src 0 pwl(0 0 400n 0 410n 0.5 900n 0.5 910n 1.0)
 rsig src vin 50
 
-* order and settling: the sampler with its array load, and C3 of one side on its own driver,
-* held on vcm (cm high) as in the first five decisions of a conversion
+* order and settling: the sampler with its array load, and C3 and C1 of one side on their own
+* drivers, held on vcm (cm high) as in the first five decisions of a conversion
 xs vin top opposite clks_sample clksb_int vdd 0 sampler
 xarrayo opposite 0 cap_cmim w=36u l=36u
 xarray top 0 cap_cmim w=36u l=36u
@@ -53,19 +53,27 @@ xc3_4 top c3bot cap_cmim w=2.2u l=2.2u
 xc3_5 top c3bot cap_cmim w=2.2u l=2.2u
 xc3_6 top c3bot cap_cmim w=2.2u l=2.2u
 xc3_7 top c3bot cap_cmim w=2.2u l=2.2u
+xd1 c1bot cmt3 cmb3 pgate3 ngate3 vref c3src 0 vdd 0 dac_driver units=2
+xc1_0 top c1bot cap_cmim w=2.2u l=2.2u
+xc1_1 top c1bot cap_cmim w=2.2u l=2.2u
 
-* on-resistance: two more paths held in track with their drivers on vcm, swept at dc, one of them
-* with a probe current of 1 uA into its bottom plate
+* on-resistance: two more paths to C3 and two to C1 held in track with their drivers on vcm, swept
+* at dc, one of each pair with a probe current of 1 uA into its bottom plate
 vsweep vin2 0 dc 0
 xt2 c3src2 vin2 vcm vdd vdd 0 track_select
 xd2 c3bot2 cmt3 cmb3 pgate3 ngate3 vref c3src2 0 vdd 0 dac_driver units=8
 xt3 c3src3 vin2 vcm vdd vdd 0 track_select
 xd3 c3bot3 cmt3 cmb3 pgate3 ngate3 vref c3src3 0 vdd 0 dac_driver units=8
 iprobe 0 c3bot3 dc 1u
+xt4 c1src4 vin2 vcm vdd vdd 0 track_select
+xd4 c1bot4 cmt3 cmb3 pgate3 ngate3 vref c1src4 0 vdd 0 dac_driver units=2
+xt5 c1src5 vin2 vcm vdd vdd 0 track_select
+xd5 c1bot5 cmt3 cmb3 pgate3 ngate3 vref c1src5 0 vdd 0 dac_driver units=2
+iprobe1 0 c1bot5 dc 1u
 
 .option method=gear reltol=1e-4
-.save v(vin) v(top) v(clks) v(c3bot) v(c3src) v(xs.gate) v(xt.trk) v(xt.trkb) v(xt.cmt) v(xt.cmb)
-+ v(vin2) v(c3bot2) v(c3bot3)
+.save v(vin) v(top) v(clks) v(c3bot) v(c1bot) v(c3src) v(xs.gate) v(xt.trk) v(xt.trkb) v(xt.cmt) v(xt.cmb)
++ v(vin2) v(c3bot2) v(c3bot3) v(c1bot4) v(c1bot5)
 
 .control
 * path from the input pin to the C3 bottom plates: track_select's input gate and the driver's vcm gate
@@ -82,6 +90,9 @@ while k < length(rpath)
 end
 echo "ron_ohm = $&ron_ohm"
 echo "ron_input_v = $&ron_at_v"
+let c1path = (v(c1bot5) - v(c1bot4))/1u
+let c1_ron_ohm = vecmax(c1path)
+echo "c1_ron_ohm = $&c1_ron_ohm"
 
 tran 20p 1600n 0 50p
 let vt = 0.2
@@ -155,24 +166,26 @@ while k < 3
     let make_rise_min = make
   end
 
-* C3 bottom plates back on vcm within 1 mV, from inputs of 0 and 1.0 V
+* C3 and C1 bottom plates back on vcm within 1 mV, from inputs of 0 and 1.0 V
   if k ne 1
     let tend = tfall + 150n
-    meas tran final find v(c3bot) at=$&tend
     let sign = 1
     if level < vcommon
       let sign = -1
     end
     let edge = vcommon + sign*1m
-    if sign > 0
-      meas tran tnear when v(c3bot)=$&edge fall=last from=$&tfall to=$&tend
-    else
-      meas tran tnear when v(c3bot)=$&edge rise=last from=$&tfall to=$&tend
-    end
-    let vcm_ns = (tnear - tfall - 1n)*1e9
-    echo "c3 at vcm from $&level V after $&vcm_ns ns, ends at $&final V"
-    if vcm_ns > vcm_ns_max
-      let vcm_ns_max = vcm_ns
+    foreach plate c3bot c1bot
+      meas tran final find v($plate) at=$&tend
+      if sign > 0
+        meas tran tnear when v($plate)=$&edge fall=last from=$&tfall to=$&tend
+      else
+        meas tran tnear when v($plate)=$&edge rise=last from=$&tfall to=$&tend
+      end
+      let vcm_ns = (tnear - tfall - 1n)*1e9
+      echo "$plate at vcm from $&level V after $&vcm_ns ns, ends at $&final V"
+      if vcm_ns > vcm_ns_max
+        let vcm_ns_max = vcm_ns
+      end
     end
   end
   echo "level $&level V: input gate opens $&open s after the sampling switch"

@@ -18,7 +18,7 @@ UNITS = 256
 ELEMENT_UNITS = dict(zip(dac_ratio.ELEMENTS, (128, 64, 32, 16, 8, 4, 2, 1, 1)))
 # elements whose bottom plates follow the input in track and return to vcm once the sampling
 # switches have opened, as track_select feeds their drivers' vcm gates
-TRACKED = ("c3",)
+TRACKED = ("c3", "c1")
 
 SINE_SAMPLES = 4096
 SINE_CYCLES = 2007

@@ -21,7 +21,7 @@ xsampleinv clks_sample clksb_int vdd vss sg13g2_inv_4
 xsamplep vinp top_p top_n clks_sample clksb_int vdd vss sampler
 xsamplen vinn top_n top_p clks_sample clksb_int vdd vss sampler
 
-* C3 bottom plates track the inputs, so the held signal is scaled as the DAC steps are
+* C3 and C1 bottom plates track the inputs, so the held signal is scaled as the DAC steps are
 xtrackp c3source_p vinp vcm clks_int vdd vss track_select
 xtrackn c3source_n vinn vcm clks_int vdd vss track_select
 

@@ -69,8 +69,9 @@ xtsp tsenseb timer vdd vdd sg13_lv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=
 xtsn tsenseb timer vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xdone done tsenseb vdd vss sg13g2_inv_1
 
-* first comparison after the sampling switch opens and C3's bottom plates are back on vcm, which
-* takes 5.0 ns at slow; earlier, the first comparison sees part of the held input's C3 share
+* first comparison after the sampling switch opens and the tracked bottom plates are back on vcm,
+* C3 within 1 mV in 5.5 ns at slow and C1 within 3.3 mV; earlier, the first comparison sees part of
+* the held input's C3 share
 xfdrive fdrive clks vdd vss sg13g2_inv_1
 * delay of 6.2 ns at slow, 4.6 ns at tt and 3.7 ns at fast with the cap below
 xfres fdrive fslow vss rppd w=0.5u l=200u

@@ -91,10 +91,12 @@ xdriver7p c7_p cmt7 cmb7 pgate_p7 ngate_p7 vref vcm refgnd vdd vss dac_driver un
 xdriver6p c6_p cmt6 cmb6 pgate_p6 ngate_p6 vref vcm refgnd vdd vss dac_driver units=64
 xdriver5p c5_p cmt5 cmb5 pgate_p5 ngate_p5 vref vcm refgnd vdd vss dac_driver units=32
 xdriver4p c4_p cmt4 cmb4 pgate_p4 ngate_p4 vref vcm refgnd vdd vss dac_driver units=16
-* C3's vcm gate takes its level from track_select: the input in track, vcm in conversion
+* C3's and C1's vcm gates take their level from track_select: the input in track, vcm in conversion.
+* C1 tracks beside C3 so that the full scale keeps 2 LSB over 1.0 V at fast once the calibration's
+* vcm paths add to Cp: C3 alone left 0.65 mV
 xdriver3p c3_p cmt3 cmb3 pgate_p3 ngate_p3 vref c3source_p refgnd vdd vss dac_driver units=8
 xdriver2p c2_p cmt2 cmb2 pgate_p2 ngate_p2 vref vcm refgnd vdd vss dac_driver units=4
-xdriver1p c1_p cmt1 cmb1 pgate_p1 ngate_p1 vref vcm refgnd vdd vss dac_driver units=2
+xdriver1p c1_p cmt1 cmb1 pgate_p1 ngate_p1 vref c3source_p refgnd vdd vss dac_driver units=2
 xdriver0p c0_p cmt0 cmb0 pgate_p0 ngate_p0 vref vcm refgnd vdd vss dac_driver units=1
 xdriverlp cl_p cmt8 cmb8 pgate_p8 ngate_p8 vref vcm refgnd vdd vss dac_driver units=1
 
@@ -105,7 +107,7 @@ xdriver5n c5_n cmt5 cmb5 pgate_n5 ngate_n5 vref vcm refgnd vdd vss dac_driver un
 xdriver4n c4_n cmt4 cmb4 pgate_n4 ngate_n4 vref vcm refgnd vdd vss dac_driver units=16
 xdriver3n c3_n cmt3 cmb3 pgate_n3 ngate_n3 vref c3source_n refgnd vdd vss dac_driver units=8
 xdriver2n c2_n cmt2 cmb2 pgate_n2 ngate_n2 vref vcm refgnd vdd vss dac_driver units=4
-xdriver1n c1_n cmt1 cmb1 pgate_n1 ngate_n1 vref vcm refgnd vdd vss dac_driver units=2
+xdriver1n c1_n cmt1 cmb1 pgate_n1 ngate_n1 vref c3source_n refgnd vdd vss dac_driver units=2
 xdriver0n c0_n cmt0 cmb0 pgate_n0 ngate_n0 vref vcm refgnd vdd vss dac_driver units=1
 
 * wire: cm and dir come from the logic to the steering cells between the arrays, each steering net

@@ -1,6 +1,6 @@
-* C3 tracks the input on its bottom plates as well as its top plate, and they go to vcm once the sampling
-* switch has opened. the held signal is then scaled by 1 - a*8/256 as Cp scales the DAC steps by a, which
-* keeps the full scale at vref or more for every a from 0.97 to 1.
+* C3 and C1 track the input on their bottom plates as well as on the top plate, and go to vcm once the
+* sampling switch has opened. the held signal is then scaled by 1 - a*10/256 as Cp scales the DAC steps
+* by a, which keeps the full scale 2 LSB over vref for every a down to 0.966.
 
 .subckt track_select out vin vcm clks vdd vss
 
@@ -13,15 +13,16 @@
 * plate whose top is already floating and is then overwritten by vcm: no error in the sample.
 * with no bootstrap both devices are weak at mid-range: this gate alone gives 183 ohm at 0 V,
 * 11.1 kohm at 0.5 V and 374 ohm at 1.0 V at slow. With the C3 driver's vcm gate in series the
-* path is 39.5 kohm at 0.55 V at slow and 2.7 kohm at tt (track_select bench), about 3 ns on C3
-* and its node at slow: settled in the 250 ns track, and a lag under -66 dBc at 490 kHz
+* path is 39.5 kohm at 0.55 V at slow and 2.7 kohm at tt (track_select bench), under 3.6 ns on C3,
+* C1 and their node at slow: settled in the 250 ns track, and a lag under -66 dBc at 490 kHz. C1's
+* path is 108 kohm at slow on a quarter of C3's charge, so it lags no more than C3
 .param w_inn=4u
 * the pmos carries the top of the range, where the nmos has no overdrive
 .param w_inp=8u
-* vcm gate, on in conversion, in series with the C3 driver's own vcm gate, which is on until the fifth
-* decision. 1.98 kohm at slow
-* (source at vcm): with the driver's gate C3 reaches vcm within 1 mV 5.0 ns after clks falls at
-* slow (track_select bench), before the first comparison at 6.2 ns
+* vcm gate, on in conversion, in series with the C3 and C1 drivers' own vcm gates, which are on until
+* the fifth and seventh decisions. 1.98 kohm at slow (source at vcm): with the drivers' gates C3
+* reaches vcm within 1 mV 5.5 ns after clks falls at slow and C1 7.1 ns (track_select bench). At the
+* first comparison, 6.3 ns, C1 is still 3.3 mV off from a 1.0 V input, 0.02 LSB on the top plate
 .param w_cmn=20u
 .param w_cmp=10u
 
@@ -47,7 +48,7 @@ xinp out trkb vin vdd sg13_lv_pmos w={w_inp} l=0.13u ng={fingers(w_inp)} ad={are
 xcmn out cmt vcm vss sg13_lv_nmos w={w_cmn} l=0.13u ng={fingers(w_cmn)} ad={area(w_cmn)} as={area(w_cmn)} pd={perim(w_cmn)} ps={perim(w_cmn)}
 xcmp out cmb vcm vdd sg13_lv_pmos w={w_cmp} l=0.13u ng={fingers(w_cmp)} ad={area(w_cmp)} as={area(w_cmp)} pd={perim(w_cmp)} ps={perim(w_cmp)}
 
-* wire: out runs to the C3 driver beside the array, vin from the input pin beside the sampler
+* wire: out runs to the C3 and C1 drivers beside the array, vin from the input pin beside the sampler
 cwireout out vss 5f
 cwirevin vin vss 3f
 cwiretrk trk vss 1f
