@@ -7,6 +7,10 @@ vsup vdd 0 {vdd}
 vcmsrc vcm 0 {vcm}
 vrefsrc vref 0 {vref}
 
+* one side's array, first in the netlist as in every deck that holds one. Its C3 and C1 are on
+* their drivers below, with the leads of the drawn array, and the other bits sit on vcm
+xarray top vcm vcm vcm vcm c3bot vcm c1bot vcm vcm 0 dac_unit_array
+
 * clock: 1 MHz equivalent edges, track while high, here every 500 ns from 50 ns
 vclk clksrc 0 pulse(0 {vdd} 50n 100p 100p 249.9n 500n)
 rclk clksrc clks 50
@@ -27,11 +31,10 @@ xgenenable genenable clks_int 0 0 0 vdd 0 sg13g2_nor4_1
 vsig src 0 pwl(0 0 400n 0 410n 0.5 900n 0.5 910n 1.0)
 rsig src vin 50
 
-* order and settling: the sampler with its array load, and C3 and C1 of one side on their own
-* drivers, held on vcm (cm high) as in the first five decisions of a conversion
+* order and settling: the sampler on the array, and C3 and C1 of that side on their own drivers,
+* held on vcm (cm high) as in the first five decisions of a conversion
 xs vin top opposite clks_sample clksb_int vdd 0 sampler
 xarrayo opposite 0 cap_cmim w=36u l=36u
-xarray top 0 cap_cmim w=36u l=36u
 xt c3src vin vcm clks_int vdd 0 track_select
 
 * the other side on the same clocks, its input at vcm
@@ -45,17 +48,7 @@ vcmb3 cmb3 0 0
 vpgate3 pgate3 0 {vdd}
 vngate3 ngate3 0 0
 xd c3bot cmt3 cmb3 pgate3 ngate3 vref c3src 0 vdd 0 dac_driver units=8
-xc3_0 top c3bot cap_cmim w=2.2u l=2.2u
-xc3_1 top c3bot cap_cmim w=2.2u l=2.2u
-xc3_2 top c3bot cap_cmim w=2.2u l=2.2u
-xc3_3 top c3bot cap_cmim w=2.2u l=2.2u
-xc3_4 top c3bot cap_cmim w=2.2u l=2.2u
-xc3_5 top c3bot cap_cmim w=2.2u l=2.2u
-xc3_6 top c3bot cap_cmim w=2.2u l=2.2u
-xc3_7 top c3bot cap_cmim w=2.2u l=2.2u
 xd1 c1bot cmt3 cmb3 pgate3 ngate3 vref c3src 0 vdd 0 dac_driver units=2
-xc1_0 top c1bot cap_cmim w=2.2u l=2.2u
-xc1_1 top c1bot cap_cmim w=2.2u l=2.2u
 
 * on-resistance: two more paths to C3 and two to C1 held in track with their drivers on vcm, swept
 * at dc, one of each pair with a probe current of 1 uA into its bottom plate

@@ -69,12 +69,12 @@ xtsp tsenseb timer vdd vdd sg13_lv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=
 xtsn tsenseb timer vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xdone done tsenseb vdd vss sg13g2_inv_1
 
-* first comparison after the sampling switch opens and the tracked bottom plates are back on vcm,
-* C3 within 1 mV in 5.5 ns at slow and C1 within 3.3 mV; earlier, the first comparison sees part of
-* the held input's C3 share
+* first comparison after the sampling switch opens and the tracked bottom plates are back on vcm;
+* earlier, it sees part of the held input's C3 and C1 share. With the drawn array's leads C1's plate
+* carries three times its units and is the last to settle: from a 1.0 V input its share on the top
+* plate is 0.69 LSB at 6.3 ns at slow and 0.06 LSB at 12 ns (track_select bench)
 xfdrive fdrive clks vdd vss sg13g2_inv_1
-* delay of 6.2 ns at slow, 4.6 ns at tt and 3.7 ns at fast with the cap below
-xfres fdrive fslow vss rppd w=0.5u l=200u
+xfres fdrive fslow vss rppd w=0.5u l=420u
 xfcap fslow vss cap_cmim w=5u l=5u
 xfsense clksd fslow vdd vss sg13g2_inv_1
 

@@ -13,16 +13,16 @@
 * plate whose top is already floating and is then overwritten by vcm: no error in the sample.
 * with no bootstrap both devices are weak at mid-range: this gate alone gives 183 ohm at 0 V,
 * 11.1 kohm at 0.5 V and 374 ohm at 1.0 V at slow. With the C3 driver's vcm gate in series the
-* path is 39.5 kohm at 0.55 V at slow and 2.7 kohm at tt (track_select bench), under 3.6 ns on C3,
-* C1 and their node at slow: settled in the 250 ns track, and a lag under -66 dBc at 490 kHz. C1's
-* path is 108 kohm at slow on a quarter of C3's charge, so it lags no more than C3
+* path is 39.5 kohm at 0.55 V at slow and 2.7 kohm at tt (track_select bench). On C3 with its
+* drawn lead, about 150 fF, that is 5.9 ns at slow: settled in the 250 ns track, but a lag of about
+* -63 dBc at 490 kHz against the -66 dBc budget. C1's path is 108 kohm on about 50 fF
 .param w_inn=4u
 * the pmos carries the top of the range, where the nmos has no overdrive
 .param w_inp=8u
 * vcm gate, on in conversion, in series with the C3 and C1 drivers' own vcm gates, which are on until
-* the fifth and seventh decisions. 1.98 kohm at slow (source at vcm): with the drivers' gates C3
-* reaches vcm within 1 mV 5.5 ns after clks falls at slow and C1 7.1 ns (track_select bench). At the
-* first comparison, 6.3 ns, C1 is still 3.3 mV off from a 1.0 V input, 0.02 LSB on the top plate
+* the fifth and seventh decisions. 1.98 kohm at slow (source at vcm): with the drivers' gates and
+* the drawn leads C3 reaches vcm within 1 mV 10.9 ns after clks falls at slow and C1 16.4 ns
+* (track_select bench), so the first comparison waits 13.4 ns
 .param w_cmn=20u
 .param w_cmp=10u
 
