@@ -672,43 +672,67 @@ CI on two cores
       * - Bench
         - Runs
         - Before (min)
-        - After (min)
+        - First round (min)
+        - Second round (min)
       * - ``levels``, three corners, each with a model run
         - 3
         - about 37
         - 38.4
+        - 43.0
       * - ``ripple``
         - 3
         - about 37
         - 38.4
+        - 37.0
       * - ``bounce``
         - 3
         - about 37
         - 29.2, tt stopped after 2.1
+        - 36.4
       * - ``power``, with the flow and the logic's power
         - 1
         - 8
         - 7.9
+        - 8.3
       * - ``model``, 30 samples and the plain slow corner
         - 31
         - 38 (30 runs)
         - 39.8
+        - 35.8
       * - ``dac_ratio``, 30 samples and the plain tt corner
         - 31
         - 24 (30 runs)
         - 18.9
+        - 11.3
       * - planted faults (``settle`` at slow, the model, the logic bench)
         - 3
         - 27, the bootstrap fault 20 of it
         - 6.0
+        - 8.8
       * - block benches, ``settle``, ``flow`` and the logic bench
         - 57
         - 15
         - 20.0
+        - 23.0
       * - all run folders
         - 132
         - 224
         - 198.7
+        - 203.8
+
+   The second round is the two-core clean-clone run of a56567f (the cuts
+   under Second round of cuts, levels still on the plain step). It passed
+   with SIGNOFF PASS on every configuration in 1 h 46 min 33 s and printed
+   205.9 CPU minutes. Three to five other simulations ran on the machine's
+   other cores for most of it, and runs beside one another lengthen each
+   other: ``levels``, whose deck lost its code buffers and two thirds of its
+   gain deck, took 14.3 CPU minutes a run against 12.8 in the first round,
+   and the pre-check runs of the same decks took 9.5 to 10.9 minutes with
+   fewer neighbours. The DAC step deck and the shared runs show plainly
+   (``dac_ratio`` 11.3 against 18.9, eleven of its runs taken from the
+   model's), the whole-converter decks do not. The run is the second
+   attempt at the targets of 150 CPU minutes and 90 minutes, and missed
+   both.
 
    A ``levels`` run at tt spent 75 s in its gain deck, 10.4 min in its eight
    conversions and 57 s in its model run. A model run took 66 to 90 s, of
