@@ -1116,10 +1116,14 @@ Second round of cuts
      and discarded the first. The ripple's phase still steps by an eighth
      of its period each conversion, so the eight conversions cover every
      phase.
-   - ``bounce`` takes the paced step again, with at most 2 ns outside the
-     conversions. With 5 ns it had stopped at tt (above, under Bounce deck
-     stopped paced at tt with the shared steering). It gave spreads of 0, 1
-     and 1 LSB at tt, slow and fast, as before.
+   - ``bounce`` took the paced step again in the run of a56567f, with at
+     most 2 ns outside the conversions, and gave spreads of 0, 1 and 1 LSB
+     at tt, slow and fast. With the logic's ``armed`` flop and C1 tracking
+     (commit fd730bb) the same deck stopped at tt with "timestep too small"
+     at 2.350 us, in the settle wait before a comparator clock edge, cause
+     unrecorded. The plain 0.5 ns limit and a 1 ns limit outside the
+     conversions both finished at tt with spread 0 in 13.7 and 13.8 CPU
+     minutes, so ``bounce`` is back on the plain step.
    - The gain deck of ``levels`` lets its step grow to 0.5 ns instead of
      0.1 ns. Its four plate readings at 295 and 445 ns moved by at most
      1.7 uV at tt and the full scale by 2 uV, and the deck took 35 CPU

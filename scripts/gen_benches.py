@@ -23,9 +23,10 @@ def ripple():
 def bounce():
     """Ground bounce near code 960, where 240 P-side units and 15 N-side units sit at the low level."""
     level = linearity.mid_code_levels(1.0, BOUNCE_FULL_SCALE, (960,))[0]
-    # with 5 ns steps outside the conversions the deck stopped at tt with "timestep too small"
+    # paced, the deck stopped at tt with "timestep too small" with 5 ns steps outside the
+    # conversions, and again with 2 ns once the logic held its clear after a reset
     text = harness.deck("ground bounce near code 960", [level] * CONVERSIONS, "$ROOT",
-                        bounce=True, quiet_step=2e-9)
+                        bounce=True, paced=False)
     return text.replace("\n", "\n" + NOTE, 1)
 
 
