@@ -335,6 +335,24 @@ the test or run that covers it.
        figures or stop, so CI stays over its budget.
      - ``.ci/run`` prints its CPU total; the figure and the attempts stand
        in ``signoff/pending`` and the design notes.
+   * - R5-1
+     - The full scale at fast was 0.65 mV over 1.0 V (1.0007 V in the
+       clean-clone run), less than the 0.98 mV residual offset that the
+       calibration's rows allow, so both of those rows could not pass there,
+       and the calibration's trim and Vcm paths add to Cp.
+     - serious
+     - C1 tracks the input beside C3 (Ct from 8 to 10 units) through
+       ``track_select``. The first comparison waits until C3 and C1, with
+       the drawn array's leads, are back on Vcm (13.4 ns at slow). The
+       model takes its tracked elements from one list, used by its held
+       gain, its track capacitance and the DAC's return of the tracked
+       charge. The full scale is 1.0113, 1.0133 and 1.0086 V at tt, slow and
+       fast.
+     - Row ``input_range`` at least 1.0039 V at every corner, row
+       ``model_held_gain`` (the model's held gain against the transistors',
+       within 0.1%) at every corner, ``track_select`` rows with C3 and C1 on
+       their drivers and leads. Its path row at slow is not met yet
+       (``signoff/pending``).
    * - R5-2
      - The clock generator runs on while reset is held inside a
        conversion, so reset can end while ready is high. There a routed step
@@ -388,12 +406,17 @@ the test or run that covers it.
      - serious
      - The bottom-plate steering is shared by both sides of a bit and sits
        in kit cells in front of the drivers, and each driver is its output
-       stage and Vcm gate. The bootstrap fault is judged on the model at the
-       plain slow corner (row ``sndr_slow_plain``). The DAC step deck holds
-       the arrays, the drivers, the samplers and the comparator in reset.
-       The arrays come first in every netlist that holds them.
+       stage and Vcm gate. The code and eoc pins are the logic's own
+       outputs. The bootstrap fault is judged on the model at the plain slow
+       corner (row ``sndr_slow_plain``). The DAC step deck holds the arrays,
+       the drivers, the switches that load the plates and the comparator in
+       reset, and identical block decks run once for all benches.
+       ``ripple`` and ``bounce`` convert eight periods. The arrays come
+       first in every netlist that holds them. Two attempts, 215 and 205.9
+       CPU minutes on two cores, missed the 150-minute target.
      - ``.ci/run`` on a clean clone pinned to two cores, its wall time and
-       CPU total, and the CPU of each bench in the design notes.
+       CPU total, and the CPU of each bench in the design notes. The figure
+       stands in ``signoff/pending``.
    * - R5-7
      - Without mismatch the extracted array gave a DNL of 0.26 LSB at code
        255, against 0.003 LSB for the schematic array, because the outer
