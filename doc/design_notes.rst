@@ -217,6 +217,38 @@ First comparison with C3 still moving
    slow (289.9 ns), and the same ``levels`` run at slow on commit 5dd916d
    gives 0.126 LSB, the eight codes on target and an eoc margin of 458.4 ns.
 
+C1 tracking beside C3
+   The full scale is Vref Carray/(Carray + Cp - Ct), about 0.54 mV a fF of
+   Ct - Cp, and with C3 alone tracking (Ct 8 units) it was 1.0033, 1.0053
+   and 1.0007 V at tt, slow and fast, 0.7 mV over 1.0 V at fast where the
+   calibration allows a residual offset of 0.98 mV. C1's drivers now take
+   their Vcm-gate level from ``track_select`` as C3's do, so Ct is 10 units,
+   and the model's held gain, track capacitance and return of the tracked
+   charge all read one list of tracked elements. The ``levels`` runs of the
+   merged design (commit fd730bb, extracted array) gave a full scale of
+   1.0113, 1.0133 and 1.0086 V, a Cp of 2.77, 2.55 and 3.06% as before,
+   ``model_top_plate`` 0.076, 0.092 and 0.090 LSB, and the model's held gain
+   within 0.024, 0.038 and 0.001% of the transistors'. Row ``input_range``
+   is now at least 1.0039 V (1.0 V plus 2 LSB) and row ``model_held_gain``
+   holds the model to within 0.1%, against the 0.75% that a model holding
+   C3 alone would miss by.
+
+   With the drawn array's leads C1's bottom plate carries about three times
+   its two units, so it was the last plate back on Vcm: from a 1.0 V input
+   its share on the top plate was still 0.69 LSB at the first comparison
+   (6.3 ns at slow), and ``model_top_plate`` at slow came out at 0.425 LSB.
+   The first-comparison resistor of the clock generator is now 420 um
+   instead of 200 um, 13.4 ns at slow, after C3 (10.9 ns) and C1 (16.4 ns
+   within 1 mV, 0.06 LSB on the top plate at 12 ns) have settled. The
+   ``track_select`` bench now loads the block with one side's extracted
+   array, so C3 and C1 carry their leads.
+
+   With C3's lead counted (about 150 fF) and C1 beside it, the lag budget of
+   -66 dBc at 490 kHz allows 27 kohm on the C3 path instead of 70 kohm, and
+   the path gives 39.5 kohm at slow (about -63 dBc), 2.6 kohm at tt and
+   1.1 kohm at fast. Row ``c3_path_ron`` holds the 27 kohm, and its miss at
+   slow stands in ``signoff/pending`` with its route.
+
 Sampler
 -------
 
