@@ -2115,7 +2115,10 @@ Reset inside a conversion split the routed and simulated logic
    (transistors, extracted array) converted five levels with a 20 ns reset
    from 2340 to 2360 ns in the third conversion: codes 152, 872, none (34
    comparisons, no eoc), 296 and 728, each with ten comparisons elsewhere.
-   The model's records at tt were byte-identical before and after.
+   The model's records at tt were byte-identical before and after. The
+   ``flow`` bench, now with the routed netlist's logic bench, took 70 CPU
+   seconds (``signoff sim`` of ``flow`` at e1933ac), and ``make reset-run``
+   565 CPU seconds; it is not part of CI.
 
 Levels stopped on the reference feed
    With the code buffers gone, ``levels`` at tt stopped at 7.276 us with
