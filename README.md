@@ -39,7 +39,7 @@ OpenROAD flow to sg13g2_stdcell (`flow/`). The datasheet is
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/lentriadc.toml`
-made by `.ci/run` on a clean clone of commit 7c335a0. The Source column says
+made by `.ci/run` on a clean clone of commit 2519659. The Source column says
 where each figure comes from. "Extracted array" is a transistor-level run in
 which the DAC unit arrays are Magic's extraction of the drawn layout,
 capacitance only, and every other block is a schematic (transistors, with
@@ -55,31 +55,32 @@ corner that the row does not run.
 | worst distance from the best-fit line, 8 levels (LSB) | 0.0000002 | 0.0000002 | 0.0000000 | 1.5 at tt, 3 at every corner | levels | extracted array |
 | first conversion after reset, level for code 1016 | 1016 | 1016 | 1016 |  | levels | extracted array |
 | model against transistors on the 8 levels (LSB) | 0 | 0 | 0 | 1 | levels | model and extracted array |
-| model against transistors, top plate at every comparison (LSB) | 0.078 | 0.158 | 0.087 | 0.25 | levels | model and extracted array |
-| differential full scale (V) | 1.0033 | 1.0053 | 1.0007 | at least 1.0 (2 Vpp) | levels | extracted array |
-| gain error before trim (%) | +0.33 | +0.54 | +0.06 | reported | levels | extracted array |
+| model against transistors, top plate at every comparison (LSB) | 0.076 | 0.092 | 0.090 | 0.25 | levels | model and extracted array |
+| model's held-signal gain against the transistors' (%) | -0.023 | -0.038 | -0.001 | within 0.1 | levels | model and extracted array |
+| differential full scale (V) | 1.0113 | 1.0133 | 1.0086 | at least 1.0039 (2 Vpp and 2 LSB) | levels | extracted array |
+| gain error before trim (%) | +1.13 | +1.33 | +0.86 | reported | levels | extracted array |
 | offset error before trim (LSB) | 0.000 | 0.000 | 0.000 | reported | levels | extracted array |
 | top-plate gain a = Carray/(Carray + Cp) | 0.973 | 0.975 | 0.970 | reported, 0.97 budgeted | levels | extracted array |
 | top-plate parasitic Cp against the array, 1/a - 1 (%) | 2.77 | 2.55 | 3.06 | reported, 3 budgeted | levels | extracted array |
-| held-signal gain, with C3 tracking | 0.970 | 0.970 | 0.970 |  | levels | extracted array |
-| time from eoc to the next sampling edge (ns) | 536 | 459 | 581 | at least 50 | levels | extracted array |
+| held-signal gain, with C3 and C1 tracking | 0.962 | 0.962 | 0.962 |  | levels | extracted array |
+| time from eoc to the next sampling edge (ns) | 530 | 452 | 576 | at least 50 | levels | extracted array |
 | comparisons per conversion | 10 | 10 | 10 | exactly 10 | levels | extracted array |
-| SNDR, 490 kHz at -0.5 dBFS (dB) | 60.31 | 60.57 | 59.82 | 56 at slow, 59 at tt (stretch) | model | model |
-| SNDR, 490 kHz at 1.0 V peak, 2 Vpp (dB) | 53.62 | 55.99 | 51.14 | reported | model | model |
-| full scale less the input-referred comparator offset (V) | 0.9918 | 0.9942 | 0.9891 | reported | model | model |
-| SNDR at slow without mismatch, the planted sampler fault's row (dB) |  | 60.96 |  | 56 | model | model |
-| SFDR (dB) | 74.0 | 72.9 | 70.6 |  | model | model |
-| ENOB | 9.73 | 9.77 | 9.65 |  | model | model |
-| worst DNL (LSB) | 0.42 | 0.42 | 0.42 | 0.9 | model | model |
+| SNDR, 490 kHz at -0.5 dBFS (dB) | 60.30 | 60.57 | 59.78 | 56 at slow, 59 at tt (stretch) | model | model |
+| SNDR, 490 kHz at 1.0 V peak, 2 Vpp (dB) | 60.64 | 60.86 | 58.38 | reported | model | model |
+| full scale less the input-referred comparator offset (V) | 0.9997 | 1.0021 | 0.9970 | reported | model | model |
+| SNDR at slow without mismatch, the planted sampler fault's row (dB) |  | 60.95 |  | 56 | model | model |
+| SFDR (dB) | 73.9 | 72.9 | 70.3 |  | model | model |
+| ENOB | 9.73 | 9.77 | 9.64 |  | model | model |
+| worst DNL (LSB) | 0.42 | 0.42 | 0.50 | 0.9 | model | model |
 | worst INL, end-point (LSB) | 0.48 | 0.54 | 0.86 |  | model | model |
 | missing codes | 0 | 0 | 0 | 0 | model | model |
-| MSB settling error at the next comparison (LSB) |  | 0.0073 |  | 0.5 at slow | settle | extracted array |
+| MSB settling error at the next comparison (LSB) |  | 0.0074 |  | 0.5 at slow | settle | extracted array |
 | mid-scale code spread, 30 mVpp 8 MHz supply ripple (LSB) | 0 | 0 | 0 | 2 | ripple | extracted array |
-| code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 1 | 1 | 2 | bounce | extracted array |
+| code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB) | 0 | 0 | 0 | 2 | bounce | extracted array |
 | DNL from the measured bit weights, without mismatch (LSB) | 0.038 |  |  | 0.05 | dac_ratio | extracted array |
 | DNL from the measured bit weights, worst of 30 mismatch samples (LSB) | 0.24 |  |  | 0.9 | dac_ratio | extracted array |
-| power at 1 MS/s, total (uW) | 20.38 |  |  | 60 | power | see below |
-| routed logic's power at 1 MS/s (uW) | 7.10 |  |  | 8 | power | routed logic |
+| power at 1 MS/s, total, each reference counted as it delivers (uW) | 21.24 |  |  | 60 | power | see below |
+| routed logic's power at 1 MS/s (uW) | 7.19 |  |  | 8 | power | routed logic |
 | sampler on-resistance, 0 to 1.0 V (ohm) | 113 | 168 | 98 | 200 at slow | sampler | schematic |
 | sampler track settling error (LSB) | 0.00005 | 0.00002 | 0.00043 | 0.1 | sampler | schematic |
 | sampler differential hold pedestal spread (LSB) | 0.091 | 0.255 | 0.077 | 1 | sampler | schematic |
@@ -87,23 +88,25 @@ corner that the row does not run.
 | comparator decision at 0.5 LSB (ns) | 0.58 | 0.84 | 0.44 | 3 | comparator | schematic |
 | comparator offset sigma, 30 samples (mV) | 4.07 | | | 1.953 (stretch) | comparator | schematic |
 | comparator noise, estimate from .noise, both stages (LSB rms) | 0.117 | 0.098 | 0.128 | 0.15 | comparator_noise | schematic |
-| first comparison after clks falls (ns) | 4.6 | 6.2 | 3.7 |  | clockgen | schematic |
+| first comparison after clks falls (ns) | 10.5 | 13.4 | 8.8 |  | clockgen | schematic |
 | settle delay, ready to next comparison (ns) | 20.7 | 27.8 | 16.4 | 20 to 30 at slow | clockgen | schematic |
-| ten bits after clks falls (ns) | 213 | 289 | 168 | 400 | clockgen | schematic |
+| ten bits after clks falls (ns) | 219 | 296 | 173 | 400 | clockgen | schematic |
 | decision valid ahead of ready (ns) | 1.07 | 1.55 | 0.83 | 0.3 | clockgen | schematic |
 | decision held after ready (ns) | 20.7 | 27.8 | 16.4 | 1.5 | clockgen_meta | schematic |
 | clock generator energy per bit (pJ) | 0.53 | 0.41 | 0.79 | 1 | clockgen | schematic |
 | ready on an unresolved decision, inputs of 0 and 0.001 LSB | 0 | 0 | 0 | 0 | clockgen_meta | schematic |
-| C3 path resistance in track, worst over 0 to 1.0 V (kohm) | 2.6 | 39.5 | 1.1 | 70 | track_select | schematic |
+| ready edges and last ready after clks falls, 0.001 LSB input (ns) | 10, 220 | 10, 314 | 10, 172 | exactly 10, 400 | clockgen_meta | schematic |
+| C3 path resistance in track, worst over 0 to 1.0 V (kohm) | 2.6 | 39.5 (missed, pending) | 1.1 | 27 | track_select | schematic |
 | C3 input gate opens after the sampling switch (ns) | 0.41 | 0.47 | 0.37 | at least 0 | track_select | schematic |
 | C3 vcm gate on after the input gate opens (ns) | 0.13 | 0.19 | 0.08 | at least 0 | track_select | schematic |
 | C3 input gate on after the vcm gate opens (ns) | 0.09 | 0.06 | 0.10 | at least 0 | track_select | schematic |
-| C3 back within 1 mV of Vcm after clks falls (ns) | 1.24 | 4.97 | 0.89 | 20 | track_select | schematic |
+| C3 and C1 back within 1 mV of Vcm after clks falls (ns) | 2.0 | 16.4 | 1.1 | 20 | track_select | schematic |
 | logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic | RTL |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | 0.235 | | | at least 0 | flow | routed logic |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | 0.152 | | | at least 0 | flow | routed logic |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | 0.240 | | | at least 0 | flow | routed logic |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | 0.160 | | | at least 0 | flow | routed logic |
 | routing violations | 0 | | | 0 | flow | routed logic |
-| cells, cell area (um2) | 87, 1981 | | | | flow | routed logic |
+| cells, cell area (um2) | 91, 2049 | | | | flow | routed logic |
+| logic bench on the routed netlist, failures and unknowns | 0 | | | 0 | flow | routed logic |
 
 The eight levels sit at the mid-codes 8 to 1016 of the full scale that the
 same run measures, so a converter without errors gives a distance of zero.
@@ -118,13 +121,13 @@ tenth of its size the model's SNDR at the plain slow corner falls to
 failures.
 
 The 2 Vpp rows show what the comparator offset costs before a calibration
-exists. Its worst samples (-11.4 mV) move the transfer by about 6 LSB, so
-the full scale left at the clipping end is 0.989 V at fast, and a 1.0 V peak
-sine clips there at 51.1 dB. Each bit now holds its share of the array's
+exists. With C3 and C1 tracking, the full scale left at the clipping end of
+the worst sample is 0.997 V at fast, and a 1.0 V peak sine converts there at
+58.4 dB (51.1 dB with C3 alone). Each bit holds its share of the array's
 outer ring, so the extracted array's DNL without mismatch is 0.038 LSB at
-tt (0.26 before), the model's worst DNL is 0.42 LSB at every corner (0.83
-at tt before), which is the histogram's count of 5 hits against 12, and
-every typical sample meets the 59 dB goal (60.31 dB the lowest).
+tt, the model's worst DNL is 0.42 LSB at tt and slow and 0.50 LSB at fast,
+in one sample of ten, and every typical
+sample meets the 59 dB goal (60.30 dB the lowest).
 
 Cp is everything on one top plate besides the 256 units: the extracted
 array's own 26.0 fF (1.27% of the array at tt, from
@@ -132,31 +135,33 @@ array's own 26.0 fF (1.27% of the array at tt, from
 route estimate of 3 fF to the samplers and the comparator, the sampler,
 `track_select` and the comparator input (14.0 fF in reset). The converter's
 own top-plate gain puts all of it at 2.77% of the array at tt and 3.06% at
-fast, just past the 3% budget at fast, and the full scale stays above 1.0 V
-at every corner, which row `input_range` holds, with 0.7 mV to spare at
-fast.
+fast, just past the 3% budget at fast. C3 and C1 track the input (10 units),
+so the full scale is 1.0086 V at fast and at least 1.0 V plus 2 LSB at every
+corner, which row `input_range` holds with 4.7 mV to spare at fast for the
+calibration's residual and its added Cp.
 
 | Power at tt and 1 MS/s | uW | Source |
 |---|---|---|
-| analog blocks from vdd, four conversions | 11.50 | power, extracted array |
-| Vref | 1.89 | power, extracted array |
-| Vcm, net | -0.11 | power, extracted array |
-| routed logic, OpenROAD at typical with the activity of a VCD at 1 MS/s | 7.10 | power, routed logic |
-| total | 20.38 | against 60 |
+| analog blocks from vdd, four conversions | 11.59 | power, extracted array |
+| Vref, delivered (net 1.90) | 2.19 | power, extracted array |
+| Vcm, delivered (net -0.11) | 0.28 | power, extracted array |
+| routed logic, OpenROAD at typical with the activity of a VCD at 1 MS/s | 7.19 | power, routed logic |
+| total | 21.24 | against 60 |
 
-The routed logic's 7.10 uW are 2.92 uW in its registers, 3.31 uW in its
-clock gates, 0.01 uW of clock tree and 0.87 uW in the rest (OpenROAD's
+The routed logic's 7.19 uW are 2.97 uW in its registers, 3.33 uW in its
+clock gates, 0.01 uW of clock tree and 0.88 uW in the rest (OpenROAD's
 figures of the same run). The cm and dir lines now drive the shared steering
 cells directly, and their loads in the flow are those cells' input charge.
 The Vcm source delivers 0.55 pC and takes back 0.77 pC in a conversion, so
-it must both source and sink current, and it absorbs 0.2 uA on average. The
-Walden figure P / (2^ENOB f<sub>s</sub>) is 24.1 fJ per conversion step at
+it must both source and sink current, and the total counts only what each
+reference delivers. The
+Walden figure P / (2^ENOB f<sub>s</sub>) is 25.1 fJ per conversion step at
 tt, from the total above and the lowest ENOB of the ten typical samples
 (9.73).
 
 The model takes its parameters from block decks that it runs at its own
 corner and mismatch sample: the top-plate step of every DAC element on both
-extracted arrays with their drivers and samplers and the comparator in reset (bit
+extracted arrays with their drivers, the switches that load the plates and the comparator in reset (bit
 weights, top-plate gain and the settling residue), the comparator's offset
 and its input-referred noise estimated from `.noise` (ngspice's devices are
 silent in a transient, so the model draws that noise from a seeded
