@@ -95,11 +95,11 @@ Interface
    * - Event
      - Timing
    * - track
-     - clks high, the top plates and the C3 bottom plates follow the inputs
+     - clks high, the top plates and the C3 and C1 bottom plates follow the inputs
    * - sampling instant
      - falling clks
    * - first comparison
-     - about 1 ns after clks falls
+     - 10.5 ns after clks falls at tt (8.8 ns at fast, 13.4 ns at slow)
    * - each further comparison
      - one settle delay after the previous ready (16.4 ns at fast, 20.7 ns
        at tt, 27.8 ns at slow)
@@ -114,8 +114,8 @@ Interface
 The code should be registered on the rising edge of eoc. At tt the tenth
 ready rises 2.58 ns before eoc and the code outputs have settled 1.86 ns
 before eoc rises (``levels`` at tt, schematic, commit d533010). Ten bits take
-166 ns at fast, 210 ns at tt and 285 ns at slow (``clockgen``), so eoc rises
-at least 463 ns before the next sampling edge at every corner.
+173 ns at fast, 219 ns at tt and 296 ns at slow (``clockgen``), so eoc rises
+at least 452 ns before the next sampling edge at every corner.
 
 Reset
 -----
@@ -146,10 +146,11 @@ Operation
 ---------
 
 While clks is high both top plates follow the inputs, every bottom plate sits
-on Vcm except C3's, which follows its own side's input through
-``track_select``. When clks falls the switches open, C3's bottom plate returns
-to Vcm, and once C3 is back on Vcm (4.6 ns after clks falls at tt, 6.2 ns at
-slow) the comparator makes its first decision on the sampled signal itself. Each decision then sets the next capacitor pair. The
+on Vcm except C3's and C1's, which follow their own side's input through
+``track_select``. When clks falls the switches open, C3's and C1's bottom
+plates return to Vcm, and once they are back on Vcm (10.5 ns after clks falls
+at tt, 13.4 ns at slow) the comparator makes its first decision on the
+sampled signal itself. Each decision then sets the next capacitor pair. The
 side that the decision found higher moves its bottom plate from Vcm to
 ground, the other side from Vcm to Vref.
 
@@ -226,12 +227,12 @@ Bit timing sized for settling at slow
    resistor at half length the MSB still settles to 0.014 LSB at slow (one
    run on the schematic, recorded in the design notes).
 
-C3 tracking for the 2 Vpp input
-   The C3 bottom plates follow the input during track and return to Vcm
-   once the sampling switches have opened. That scales the held signal by
-   the same top-plate gain that the parasitic applies to the DAC steps, so
-   the full scale stays above 1.0 V differential peak (2 Vpp) with a
-   top-plate parasitic of up to 3% of the array.
+C3 and C1 tracking for the 2 Vpp input
+   The C3 and C1 bottom plates follow the input during track and return to
+   Vcm once the sampling switches have opened. That scales the held signal
+   by the same top-plate gain that the parasitic applies to the DAC steps,
+   so the full scale stays above 1.0 V differential peak (2 Vpp) plus 2 LSB,
+   1.0086 V at fast, with room for the calibration's residual offset.
 
 Resolved-decision ready detection
    ready rises only once one comparator output has passed well beyond the
@@ -411,6 +412,19 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - 0
      - routed logic
 
+The clean-clone run of commit 2519659 (C1 tracking beside C3, the later
+first comparison, the logic's ``armed`` flop and each reference counted as
+it delivers) changed these rows, at tt, slow and fast: differential full
+scale 1.0113, 1.0133 and 1.0086 V, gain error +1.13, +1.33 and +0.86%,
+model against transistors at every comparison 0.076, 0.092 and 0.090 LSB,
+SNDR of a 1.0 V peak sine 60.64, 60.86 and 58.38 dB, full scale less the
+comparator offset 0.9997, 1.0021 and 0.9970 V, worst DNL 0.42, 0.42 and
+0.50 LSB, ground bounce spread 0 at every corner, and the routed logic's
+setup and hold slack 0.240 and 0.160 ns. Its power is in the table below.
+The C3 path resistance at slow, 39.5 kohm, misses the 27 kohm that its row
+now holds with C1 and the drawn lead counted, and stands in the pending
+list.
+
 The full table of every row, block figures included, is in the README. The
 comparator has no mismatch in the levels runs, so their offset error is
 zero. With mismatch the comparator offset moves the whole transfer by up to
@@ -422,7 +436,7 @@ scale less the offset are given before a calibration exists.
 Power
 -----
 
-.. list-table:: Power at tt and 1 MS/s, from the same run
+.. list-table:: Power at tt and 1 MS/s, from the clean-clone run of 2519659
    :header-rows: 1
 
    * - Part
@@ -430,21 +444,23 @@ Power
      - Source
    * - analog blocks from vdd (samplers, drivers and their steering,
        comparator, clock generator, interface buffers), four conversions
-     - 11.50
+     - 11.59
      - ``power``, extracted array
-   * - Vref
-     - 1.89
+   * - Vref, delivered (2.19 pC out and 0.28 pC back a conversion, net
+       1.90 uW)
+     - 2.19
      - ``power``, extracted array
-   * - Vcm, net (0.55 pC delivered and 0.77 pC taken back a conversion)
-     - -0.11
+   * - Vcm, delivered (0.55 pC out and 0.77 pC back a conversion, net
+       -0.11 uW)
+     - 0.28
      - ``power``, extracted array
-   * - routed logic (registers 2.92, clock gates 3.31, clock tree 0.01,
-       the rest 0.87)
-     - 7.10
+   * - routed logic (registers 2.97, clock gates 3.33, clock tree 0.01,
+       the rest 0.88)
+     - 7.19
      - ``power``, OpenROAD's report at typical with the activity of a VCD of
        40 conversions at 1 MS/s
    * - total
-     - 20.38
+     - 21.24
      - limit 60
 
 The logic estimate is OpenROAD's figure as reported. It holds about 1.5 uW
@@ -454,7 +470,7 @@ clocked by its steps). The cm and dir loads of the flow are the input charge
 of the steering cells that each line drives. An outside Vcm source must both
 source and sink current.
 
-The Walden figure of merit P / (2\ :sup:`ENOB` f\ :sub:`s`) is 24.1 fJ per
+The Walden figure of merit P / (2\ :sup:`ENOB` f\ :sub:`s`) is 25.1 fJ per
 conversion step at tt, with the total power and the lowest ENOB of the ten
 typical samples (9.73).
 
