@@ -766,6 +766,18 @@ CI on two cores
    attempt at the targets of 150 CPU minutes and 90 minutes, and missed
    both.
 
+   ``.ci/run`` of commit 2519659 (the repairs before the calibration and
+   ``levels`` on the paced step) on a clean clone pinned to six cores, with
+   two to three other simulations on the remaining cores, exited 0 in
+   53 min 37 s and printed 233.6 CPU minutes. crossing_cases and
+   dac_unit_array gave SIGNOFF PASS; lentriadc gave SIGNOFF OPEN, 47 of 48
+   spec items and the three planted faults passing, the open item being
+   ``c3_path_ron`` at slow (``signoff/pending``). Six jobs at once lengthen
+   each run as the eight-core run of 7c335a0 did, so its CPU total is not a
+   two-core figure. The new figures of that run add no run to CI: the
+   ``clockgen_meta`` and ``levels`` rows read figures already printed, and
+   the routed logic bench runs inside ``flow`` (1.8 CPU minutes there).
+
    A ``levels`` run at tt spent 75 s in its gain deck, 10.4 min in its eight
    conversions and 57 s in its model run. A model run took 66 to 90 s, of
    which the DAC step deck about 32 s, and a ``dac_ratio`` run about 37 s.
