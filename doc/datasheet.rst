@@ -39,17 +39,27 @@ Summary
    * - supply
      - 1.08 to 1.32 V (1.2 V nominal)
    * - references
-     - Vref 1.0 V and Vcm 0.5 V from outside, decoupled on chip
+     - Vref 1.0 V and Vcm 0.5 V from outside, each from a source of at most
+       20 ohm and 1 nH, decoupled on chip; refgnd returned to the board
+       ground through at most 20 ohm and 1 nH
    * - temperature
      - -40 to 85 C
    * - SNDR at 490 kHz, slow corner with mismatch (model)
      - 60.57 dB worst of ten samples
    * - DNL, every corner with mismatch (model)
-     - 0.42 LSB worst, no missing codes
+     - 0.50 LSB worst (fast), no missing codes
    * - power at typical and 1 MS/s
-     - 20.4 uW
+     - 21.24 uW
    * - process
      - IHP SG13G2, sg13_lv devices, cap_cmim capacitors, sg13g2_stdcell logic
+
+The SNDR, DNL and power figures come from the run of commit 2519659 under
+Results. Every figure of this datasheet holds for references fed as the
+references row states, the condition of every bench that holds the DAC
+arrays and their drivers. Each bit's charge comes from the on-chip
+decoupling, which the outside source recharges within one settle delay, so a
+source of higher impedance leaves a larger settling error and is outside
+these figures.
 
 Interface
 ---------
@@ -65,14 +75,17 @@ Interface
      - differential input, each 0 to 1.0 V around Vcm
    * - vref
      - in
-     - 1.0 V reference, decoupled on chip
+     - 1.0 V reference from a source of at most 20 ohm and 1 nH, decoupled
+       on chip
    * - vcm
      - in
-     - 0.5 V common mode, decoupled on chip
+     - 0.5 V common mode from a source of at most 20 ohm and 1 nH that
+       sources and sinks current, decoupled on chip
    * - refgnd
      - in
      - reference ground: the drivers' low level and the return of the Vref
-       and Vcm decoupling, routed to the board ground apart from vss
+       and Vcm decoupling, returned to the board ground apart from vss
+       through at most 20 ohm and 1 nH
    * - clks
      - in
      - sample clock, 1 MHz, high for 250 ns (track)
@@ -252,9 +265,11 @@ Results
 
 Every figure below comes from one whole ``signoff run`` of
 ``signoff/lentriadc.toml``, made by ``.ci/run`` on a clean clone of commit
-32f4d49 pinned to two cores, in which every binding row of the specification
-and the 59 dB goal at tt were met and the comparator offset goal was
-missed. "Extracted array"
+2519659 pinned to six cores. In that run every binding row of the
+specification was met except the C3 path resistance in track at slow,
+39.5 kohm against 27 kohm (2.6 and 1.1 kohm at tt and fast), which stands in
+the pending list; the 59 dB goal at tt was met and the comparator offset
+goal was missed. "Extracted array"
 is a transistor-level run of the whole converter in which the DAC unit
 arrays are Magic's extraction of the drawn layout, capacitance only, and the
 other blocks are schematics with junction areas and estimated wire loads.
@@ -273,33 +288,33 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - Limit
      - Source
    * - SNDR, 489.99 kHz at -0.5 dBFS (dB)
-     - 60.31
+     - 60.30
      - 60.57
-     - 59.82
+     - 59.78
      - 56 at slow (59 at tt, goal)
      - model
    * - SNDR, 489.99 kHz at 1.0 V peak, 2 Vpp (dB)
-     - 53.62
-     - 55.99
-     - 51.14
+     - 60.64
+     - 60.86
+     - 58.38
      -
      - model
    * - SFDR (dB)
-     - 74.0
+     - 73.9
      - 72.9
-     - 70.6
+     - 70.3
      -
      - model
    * - ENOB
      - 9.73
      - 9.77
-     - 9.65
+     - 9.64
      -
      - model
    * - worst DNL (LSB)
      - 0.42
      - 0.42
-     - 0.42
+     - 0.50
      - 0.9
      - model
    * - worst INL, end-point (LSB)
@@ -315,9 +330,9 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - 0
      - model
    * - full scale less the input-referred comparator offset (V)
-     - 0.9918
-     - 0.9942
-     - 0.9891
+     - 0.9997
+     - 1.0021
+     - 0.9970
      -
      - model
    * - 8 DC levels, worst distance from the best-fit line (LSB)
@@ -333,21 +348,21 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - 1
      - model, extracted array
    * - model against transistors, top plate at every comparison (LSB)
-     - 0.078
-     - 0.158
-     - 0.087
+     - 0.076
+     - 0.092
+     - 0.090
      - 0.25
      - model, extracted array
    * - differential full scale (V)
-     - 1.0033
-     - 1.0053
-     - 1.0007
-     - at least 1.0
+     - 1.0113
+     - 1.0133
+     - 1.0086
+     - at least 1.0039 (2 Vpp and 2 LSB)
      - extracted array
    * - gain error before trim (%)
-     - +0.33
-     - +0.54
-     - +0.06
+     - +1.13
+     - +1.33
+     - +0.86
      -
      - extracted array
    * - offset error before trim, without mismatch (LSB)
@@ -357,14 +372,14 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      -
      - extracted array
    * - time from eoc to the next sampling edge (ns)
-     - 536
-     - 459
-     - 581
+     - 530
+     - 452
+     - 576
      - at least 50
      - extracted array
    * - MSB settling error at the next comparison (LSB)
      -
-     - 0.0073
+     - 0.0074
      -
      - 0.5
      - extracted array
@@ -376,8 +391,8 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - extracted array
    * - code spread near code 960, 30 mVpp 8 MHz ground bounce (LSB)
      - 0
-     - 1
-     - 1
+     - 0
+     - 0
      - 2
      - extracted array
    * - comparator offset sigma, 30 samples (mV)
@@ -400,7 +415,7 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - schematic
    * - routed logic, worst setup and hold slack over the slow and fast
        Liberty with a 5% derate (ns)
-     - 0.235, 0.152
+     - 0.240, 0.160
      -
      -
      - at least 0
@@ -412,26 +427,13 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      - 0
      - routed logic
 
-The clean-clone run of commit 2519659 (C1 tracking beside C3, the later
-first comparison, the logic's ``armed`` flop and each reference counted as
-it delivers) changed these rows, at tt, slow and fast: differential full
-scale 1.0113, 1.0133 and 1.0086 V, gain error +1.13, +1.33 and +0.86%,
-model against transistors at every comparison 0.076, 0.092 and 0.090 LSB,
-SNDR of a 1.0 V peak sine 60.64, 60.86 and 58.38 dB, full scale less the
-comparator offset 0.9997, 1.0021 and 0.9970 V, worst DNL 0.42, 0.42 and
-0.50 LSB, ground bounce spread 0 at every corner, and the routed logic's
-setup and hold slack 0.240 and 0.160 ns. Its power is in the table below.
-The C3 path resistance at slow, 39.5 kohm, misses the 27 kohm that its row
-now holds with C1 and the drawn lead counted, and stands in the pending
-list.
-
 The full table of every row, block figures included, is in the README. The
 comparator has no mismatch in the levels runs, so their offset error is
 zero. With mismatch the comparator offset moves the whole transfer by up to
-about 6 LSB (11.4 mV in the worst of the 30 model samples), which is offset
-error for small signals. A 2 Vpp input then clips at one end, since the full
-scale leaves only 0.7 mV of room at fast, so the 2 Vpp SNDR and the full
-scale less the offset are given before a calibration exists.
+about 6 LSB, which is offset error for small signals. The full scale at fast
+is 1.0086 V, and less the comparator offset of the worst model sample
+0.9970 V, so a 2 Vpp input can clip at one end before a calibration exists;
+the 2 Vpp SNDR and the full scale less the offset are given for that case.
 
 Power
 -----

@@ -112,7 +112,7 @@ The eight levels sit at the mid-codes 8 to 1016 of the full scale that the
 same run measures, so a converter without errors gives a distance of zero.
 Every code came out at its target at every corner, the first conversion
 after reset included, and the model gave the same eight codes and the same
-differential top-plate voltage at every comparison within 0.16 LSB. The
+differential top-plate voltage at every comparison within 0.092 LSB. The
 comparator has no mismatch in these runs, so the offset error is zero. With
 the C7 drivers at the C0 width (the planted fault) the MSB settling error at
 slow is 51.5 LSB in the same run, with the sampler's boost capacitor at a
@@ -202,7 +202,7 @@ capacitance only. The drawing is in `doc/figures/dac_unit_array.png`.
 | the same, share of the array (%) | 1.27 | 1.17 | 1.40 | 1.5 | dac_array |
 | C7/C0 | 127.61 | | | | dac_array |
 
-These come from `signoff run signoff/dac_unit_array.toml` in the same
+These come from `signoff run signoff/dac_unit_array.toml` in the
 `.ci/run` of commit 32f4d49, which passed DRC and LVS and caught the planted
 layout fault (one C5 unit's bottom plate on the C4 strip) in LVS.
 
@@ -211,21 +211,27 @@ layout fault (one C5 unit's bottom plate on the C4 strip) in LVS.
 | Port | Direction | Function |
 |---|---|---|
 | vinp, vinn | in | differential input, each 0 to 1.0 V around Vcm |
-| vref | in | 1.0 V reference, decoupled on chip |
-| vcm | in | 0.5 V common mode, decoupled on chip |
+| vref | in | 1.0 V reference from a source of at most 20 ohm and 1 nH, decoupled on chip |
+| vcm | in | 0.5 V common mode from a source of at most 20 ohm and 1 nH that sources and sinks current, decoupled on chip |
+| refgnd | in | reference ground: the drivers' low level and the return of the Vref and Vcm decoupling, returned to the board ground apart from vss through at most 20 ohm and 1 nH |
 | clks | in | sample clock, 1 MHz, high 250 ns (track) |
-| reset | in | asynchronous reset of the logic, asserted while clks is high |
+| reset | in | asynchronous reset of the logic, at any time (datasheet, Reset) |
 | code9 .. code0 | out | offset-binary code, the 511/512 transition at 0 V differential |
 | eoc | out | end of conversion |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The reset port is an addition to the plan's port list. It clears the output
 register at power-up, so the code is defined before the first conversion.
+Every figure of this README holds for vref, vcm and refgnd fed as the table
+states, the condition of every bench that holds the DAC arrays and their
+drivers: each bit's charge comes from the on-chip decoupling, which the
+outside source recharges within one settle delay, so a source of higher
+impedance leaves a larger settling error and is outside these figures.
 
 | Timing | Value |
 |---|---|
-| track | clks high, the top plates follow the inputs |
-| conversion start | falling clks, first comparison once C3 is back on Vcm, 4.6 ns later at tt |
+| track | clks high, the top plates and the C3 and C1 bottom plates follow the inputs |
+| conversion start | falling clks, first comparison once C3 and C1 are back on Vcm, 10.5 ns later at tt |
 | code register | loads on the tenth rising ready of a conversion |
 | eoc | rises on the falling edge of the tenth ready, falls when clks rises |
 | code valid | from the rising edge of eoc until the tenth rising ready of the next conversion |
