@@ -53,13 +53,13 @@ Summary
    * - process
      - IHP SG13G2, sg13_lv devices, cap_cmim capacitors, sg13g2_stdcell logic
 
-The SNDR, DNL and power figures come from the run of commit 2519659 under
-Results. Every figure of this datasheet holds for references fed as the
-references row states, the condition of every bench that holds the DAC
-arrays and their drivers. Each bit's charge comes from the on-chip
-decoupling, which the outside source recharges within one settle delay, so a
-source of higher impedance leaves a larger settling error and is outside
-these figures.
+The SNDR, DNL and power figures come from the clean-clone run of commit
+2519659 (Results and Power). Every figure of this datasheet holds for
+references fed as the references row states, as every bench that holds both
+DAC arrays with their drivers feeds them. Each bit's charge comes from the
+on-chip decoupling, which the outside source recharges within one settle
+delay, so a source of higher impedance leaves a larger settling error and is
+outside these figures.
 
 Interface
 ---------

@@ -215,7 +215,7 @@ layout fault (one C5 unit's bottom plate on the C4 strip) in LVS.
 | vcm | in | 0.5 V common mode from a source of at most 20 ohm and 1 nH that sources and sinks current, decoupled on chip |
 | refgnd | in | reference ground: the drivers' low level and the return of the Vref and Vcm decoupling, returned to the board ground apart from vss through at most 20 ohm and 1 nH |
 | clks | in | sample clock, 1 MHz, high 250 ns (track) |
-| reset | in | asynchronous reset of the logic, at any time (datasheet, Reset) |
+| reset | in | asynchronous reset of the logic, at any time (datasheet, section Reset) |
 | code9 .. code0 | out | offset-binary code, the 511/512 transition at 0 V differential |
 | eoc | out | end of conversion |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -223,10 +223,10 @@ layout fault (one C5 unit's bottom plate on the C4 strip) in LVS.
 The reset port is an addition to the plan's port list. It clears the output
 register at power-up, so the code is defined before the first conversion.
 Every figure of this README holds for vref, vcm and refgnd fed as the table
-states, the condition of every bench that holds the DAC arrays and their
-drivers: each bit's charge comes from the on-chip decoupling, which the
-outside source recharges within one settle delay, so a source of higher
-impedance leaves a larger settling error and is outside these figures.
+states, as every bench that holds both DAC arrays with their drivers feeds
+them: each bit's charge comes from the on-chip decoupling, which the outside
+source recharges within one settle delay, so a source of higher impedance
+leaves a larger settling error and is outside these figures.
 
 | Timing | Value |
 |---|---|
