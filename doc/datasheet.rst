@@ -39,9 +39,9 @@ Summary
    * - supply
      - 1.08 to 1.32 V (1.2 V nominal)
    * - references
-     - Vref 1.0 V and Vcm 0.5 V from outside, each from a source of at most
-       20 ohm and 1 nH, decoupled on chip; refgnd returned to the board
-       ground through at most 20 ohm and 1 nH
+     - Vref 1.0 V and Vcm 0.5 V from outside, each through 20 ohm in series
+       with at most 1 nH, decoupled on chip; refgnd returned to the board
+       ground through 20 ohm in series with at most 1 nH
    * - temperature
      - -40 to 85 C
    * - SNDR at 490 kHz, slow corner with mismatch (model)
@@ -58,7 +58,9 @@ The SNDR, DNL and power figures come from the clean-clone run of commit
 references fed as the references row states, as every bench that holds both
 DAC arrays with their drivers feeds them. Each bit's charge comes from the
 on-chip decoupling, which the outside source recharges within one settle
-delay, so a source of higher impedance leaves a larger settling error and is
+delay. A source of higher resistance leaves a larger settling error, and a
+stiff source without the series resistance lets the decoupling ring against
+the lead inductance, so the MSB fails its settling row at slow. Both are
 outside these figures.
 
 Interface
@@ -75,17 +77,17 @@ Interface
      - differential input, each 0 to 1.0 V around Vcm
    * - vref
      - in
-     - 1.0 V reference from a source of at most 20 ohm and 1 nH, decoupled
-       on chip
+     - 1.0 V reference through 20 ohm in series with at most 1 nH,
+       decoupled on chip
    * - vcm
      - in
-     - 0.5 V common mode from a source of at most 20 ohm and 1 nH that
-       sources and sinks current, decoupled on chip
+     - 0.5 V common mode through 20 ohm in series with at most 1 nH, from
+       a source that sources and sinks current, decoupled on chip
    * - refgnd
      - in
      - reference ground: the drivers' low level and the return of the Vref
        and Vcm decoupling, returned to the board ground apart from vss
-       through at most 20 ohm and 1 nH
+       through 20 ohm in series with at most 1 nH
    * - clks
      - in
      - sample clock, 1 MHz, high for 250 ns (track)

@@ -211,9 +211,9 @@ layout fault (one C5 unit's bottom plate on the C4 strip) in LVS.
 | Port | Direction | Function |
 |---|---|---|
 | vinp, vinn | in | differential input, each 0 to 1.0 V around Vcm |
-| vref | in | 1.0 V reference from a source of at most 20 ohm and 1 nH, decoupled on chip |
-| vcm | in | 0.5 V common mode from a source of at most 20 ohm and 1 nH that sources and sinks current, decoupled on chip |
-| refgnd | in | reference ground: the drivers' low level and the return of the Vref and Vcm decoupling, returned to the board ground apart from vss through at most 20 ohm and 1 nH |
+| vref | in | 1.0 V reference through 20 ohm in series with at most 1 nH, decoupled on chip |
+| vcm | in | 0.5 V common mode through 20 ohm in series with at most 1 nH, from a source that sources and sinks current, decoupled on chip |
+| refgnd | in | reference ground: the drivers' low level and the return of the Vref and Vcm decoupling, returned to the board ground apart from vss through 20 ohm in series with at most 1 nH |
 | clks | in | sample clock, 1 MHz, high 250 ns (track) |
 | reset | in | asynchronous reset of the logic, at any time (datasheet, section Reset) |
 | code9 .. code0 | out | offset-binary code, the 511/512 transition at 0 V differential |
@@ -225,8 +225,10 @@ register at power-up, so the code is defined before the first conversion.
 Every figure of this README holds for vref, vcm and refgnd fed as the table
 states, as every bench that holds both DAC arrays with their drivers feeds
 them: each bit's charge comes from the on-chip decoupling, which the outside
-source recharges within one settle delay, so a source of higher impedance
-leaves a larger settling error and is outside these figures.
+source recharges within one settle delay. A source of higher resistance
+leaves a larger settling error, and a stiff source without the series
+resistance lets the decoupling ring against the lead inductance, so the MSB
+fails its settling row at slow. Both are outside these figures.
 
 | Timing | Value |
 |---|---|
