@@ -60,7 +60,7 @@ DAC arrays with their drivers feeds them. Each bit's charge comes from the
 on-chip decoupling, which the outside source recharges within one settle
 delay. A source of higher resistance leaves a larger settling error, and a
 stiff source without the series resistance lets the decoupling ring against
-the lead inductance, so the MSB fails its settling row at slow. Both are
+the feed's inductance, so the MSB fails its settling row at slow. Both are
 outside these figures.
 
 Interface

@@ -227,8 +227,8 @@ states, as every bench that holds both DAC arrays with their drivers feeds
 them: each bit's charge comes from the on-chip decoupling, which the outside
 source recharges within one settle delay. A source of higher resistance
 leaves a larger settling error, and a stiff source without the series
-resistance lets the decoupling ring against the lead inductance, so the MSB
-fails its settling row at slow. Both are outside these figures.
+resistance lets the decoupling ring against the feed's inductance, so the
+MSB fails its settling row at slow. Both are outside these figures.
 
 | Timing | Value |
 |---|---|
