@@ -346,7 +346,7 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
    * - model against transistors on the 8 levels (LSB)
      - 0
      - 0
-     - 0
+     - 1
      - 1
      - model, extracted array
    * - model against transistors, top plate at every comparison (LSB)
@@ -428,6 +428,13 @@ passives) and fast (ff, 1.32 V, 85 C, bcs passives).
      -
      - 0
      - routed logic
+
+The row of the model against the transistors on the 8 levels comes from the
+clean-clone run of commit 178f510, which simulates the same circuits, benches
+and model as 2519659 and gave the same top-plate figures. At fast the model
+gave 1017 where the transistors gave 1016 on the first conversion after
+reset: the two residues fell on either side of a decision, which puts both
+within the 0.090 LSB by which the model's top plate differs.
 
 The full table of every row, block figures included, is in the README. The
 comparator has no mismatch in the levels runs, so their offset error is

@@ -54,7 +54,7 @@ corner that the row does not run.
 |---|---|---|---|---|---|---|
 | worst distance from the best-fit line, 8 levels (LSB) | 0.0000002 | 0.0000002 | 0.0000000 | 1.5 at tt, 3 at every corner | levels | extracted array |
 | first conversion after reset, level for code 1016 | 1016 | 1016 | 1016 |  | levels | extracted array |
-| model against transistors on the 8 levels (LSB) | 0 | 0 | 0 | 1 | levels | model and extracted array |
+| model against transistors on the 8 levels (LSB) | 0 | 0 | 1 | 1 | levels | model and extracted array |
 | model against transistors, top plate at every comparison (LSB) | 0.076 | 0.092 | 0.090 | 0.25 | levels | model and extracted array |
 | model's held-signal gain against the transistors' (%) | -0.023 | -0.038 | -0.001 | within 0.1 | levels | model and extracted array |
 | differential full scale (V) | 1.0113 | 1.0133 | 1.0086 | at least 1.0039 (2 Vpp and 2 LSB) | levels | extracted array |
@@ -111,8 +111,13 @@ corner that the row does not run.
 The eight levels sit at the mid-codes 8 to 1016 of the full scale that the
 same run measures, so a converter without errors gives a distance of zero.
 Every code came out at its target at every corner, the first conversion
-after reset included, and the model gave the same eight codes and the same
-differential top-plate voltage at every comparison within 0.092 LSB. The
+after reset included, and the model gave the same differential top-plate
+voltage at every comparison within 0.092 LSB. The model gave the same eight
+codes at tt and slow; at fast it gave 1017 where the transistors gave 1016 on
+the first conversion after reset, whose residues fell on either side of a
+decision and so within the model's 0.090 LSB there. That row comes from the
+clean-clone run of commit 178f510, which simulates the same circuits,
+benches and model as 2519659 and gave the same top-plate figures. The
 comparator has no mismatch in these runs, so the offset error is zero. With
 the C7 drivers at the C0 width (the planted fault) the MSB settling error at
 slow is 51.5 LSB in the same run, with the sampler's boost capacitor at a
